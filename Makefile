@@ -1,26 +1,47 @@
-# kanrex: simulate at typical, test, sign off
+# kanrex: simulate at typical, build the layouts, test, sign off
 CONFIG := signoff/kanrex.toml
 CORNER := tt_27c
 PYTHON := python3
-BENCHES := main sens433 sens915 pce433 clamp coldstart ilim iq loop pgood s11
+JOBS ?= $(shell nproc)
+BENCHES := main sens433 sens915 pce433 yield433 clamp coldstart ilim iq loop pgood s11
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kanrex_*.tcl))
+CONFIGS := $(filter-out signoff/kanrex.limits.toml,$(wildcard signoff/kanrex*.toml))
+CROSSINGS := ss_70c,ff_0c,sf_27c,fs_27c,ss_0c_low,ff_70c_high
 
-.PHONY: all table test pytest signoff corners clean
+.PHONY: all table layout test pytest signoff crossings clean
 
 all: table
 
-# the macro at typical, one bench after another, then the table
-table:
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
+# every bench at one corner on all cores; a missed row is printed, a failed simulation stops make
+table: layout
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) \
+		--out build/typical || [ $$? -eq 1 ]
+	$(PYTHON) -m kanrex.table build/typical/spec
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration in signoff/, the macro last
+signoff: layout
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+		signoff run $$config || exit 1; \
+	done
 
 test: pytest signoff
+
+# the shortest benches at the corner crossings, outside CI
+crossings: layout
+	signoff sim sweeps/crossings.toml ilim loop iq pgood main coldstart --corner $(CROSSINGS) \
+		--samples 0 -j $(JOBS) --out build/crossings || [ $$? -eq 1 ]
+	$(PYTHON) -m kanrex.table build/crossings/spec
 
 clean:
 	rm -rf build

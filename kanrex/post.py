@@ -80,6 +80,8 @@ def detector():
         figure("rise_v", judged.rise_vout)
     if judged.falls:
         figure("fall_v", judged.fall_vout)
+    if judged.rises and judged.falls:
+        figure("hysteresis_v", judged.rise_vout - judged.fall_vout)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,96 @@
+"""Prints every row of the macro's specification with the figure and status of one `signoff sim` run.
+
+python3 -m kanrex.table build/typical/spec
+"""
+
+import csv
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+from .measure.search import worst
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("signoff/kanrex.limits.toml", "signoff/kanrex.toml")
+
+
+def rows():
+    """Every [[spec]] row of the configuration, in file order."""
+    found = []
+    for name in CONFIGS:
+        found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return found
+
+
+def pending_rows(path=ROOT / "signoff" / "pending"):
+    names = set()
+    for line in path.read_text().splitlines():
+        match = re.match(r"^kanrex:spec:(\S+)\s", line)
+        if match:
+            names.add(match.group(1))
+    return names
+
+
+def read_table(path):
+    """signoff's table.md as {first column: (worst, where, status)}."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("| Row |"):
+        raise SystemExit(f"{path} is not a signoff table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    found = {}
+    for line in lines[2:]:
+        cells = dict(zip(header, (cell.strip() for cell in line.strip("|").split("|"))))
+        found[cells["Row"]] = cells
+    return found
+
+
+def read_values(path):
+    """signoff's values.csv as {(row, corner): [values]} and the corners in order."""
+    values = defaultdict(list)
+    corners = []
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            corner = entry["where"].split(",")[0].split()[0]
+            if corner not in corners:
+                corners.append(corner)
+            values[entry["row"], corner].append(float(entry["value"]))
+    return values, corners
+
+
+def main(folder):
+    table = read_table(Path(folder) / "table.md")
+    values, corners = read_values(Path(folder) / "values.csv")
+    pending = pending_rows()
+    failed = []
+    print("| Row | Limit | " + " | ".join(corners) + " | Status |")
+    print("|---|---|" + "---|" * len(corners) + "---|")
+    for row in rows():
+        sense = "min" if "min" in row else "max"
+        entry = table.get(row.get("about", row["name"])) or table.get(row["name"])
+        if entry is None:
+            status = "not run here"
+        else:
+            status = entry["Status"]
+            if status == "not measured":
+                failed.append(row["name"])
+        if row["name"] in pending and not status.startswith("met"):
+            status += ", pending"
+        cells = []
+        for corner in corners:
+            found = values.get((row["name"], corner))
+            cells.append(f"{worst(found, sense):.4g}" if found else "")
+        limit = f"{'>=' if sense == 'min' else '<='} {row[sense]:g} {row.get('unit', '')}".strip()
+        if row.get("stretch"):
+            limit += " (stretch)"
+        print(f"| {row['name']} | {limit} | " + " | ".join(cells) + f" | {status} |")
+    if failed:
+        print(f"simulation failed for: {', '.join(failed)}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit(__doc__)
+    main(sys.argv[1])

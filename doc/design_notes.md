@@ -143,13 +143,37 @@ the off capacitance above 0.15 pF. The loss is carried in the sensitivity figure
 
 ## Power-good detector
 
-**The thresholds sit above the plan.** PGOOD rises at 1.15 V and falls at 0.99 V at tt_27c
-(0.94 / 0.76 V at ff_70c, 1.28 / 1.13 V at ss_0c), against the plan's 0.95 / 0.8 V. The reference,
-four long lvt PMOS with their gates at GND, grows faster with VOUT than the two-diode stack it is
-compared with. Pulling the trip point lower gave a second crossing below 0.6 V, where PGOOD either
-never fell or fell at 0.555 V while sitting at half of VOUT. A two-diode against three-diode ratio
-detector rose at 0.92 to 0.96 V but never fell, because its nodes run at picoamps and cannot follow
-the falling ramp. The thresholds are left as they are and reported with their spread.
+**The thresholds sat above the plan.** The first detector rose at 1.15 V and fell at 0.99 V at
+tt_27c (1.28 / 1.13 V at ss_0c, 0.94 / 0.76 V at ff_70c), so PGOOD was low at the 1 V point. Its trip
+was a PMOS and an NMOS diode in series against four long lvt PMOS with their gates at GND. Both
+thresholds of the stack and the lvt reference's own spread added up to 0.34 V over the corners,
+and the hysteresis added 0.15 to 0.18 V, so no shift could fit rise and fall between 0.95 V and
+0.6 V. The detector was rebuilt around a single threshold: two pfet_01v8 in series, gates at GND,
+against a long lvt sink with its gates at VOUT. The sink works in strong inversion, so the trip
+follows the PMOS threshold alone. Measured on the pgood bench (schematic), the rising threshold is
+0.856 / 0.932 / 0.743 V at tt_27c / ss_0c / ff_70c and the falling one 0.776 / 0.852 / 0.674 V, with
+65 to 106 mV of hysteresis over all nine corners of `make crossings`. Most of the 0.19 V spread is the
+PMOS threshold's temperature coefficient.
+
+**A two-device sink gave a soft and history-dependent trip.** A sink of one NMOS with its gate at
+VOUT over an NMOS diode tracked the PMOS threshold almost exactly (0.78 to 0.81 V over the three
+corners in a DC sweep), but it carried only about 70 pA at the trip. On the 100 us ramp the output
+node could not follow VOUT down, sat above VOUT and never fell. Sizing it for several nA at the trip
+would have cost over 1 uA at 1.2 V, because the sink grows e-fold every 70 mV above the trip.
+
+**PGOOD went high between 0.54 and 0.7 V at ff_70c.** With a regular-vt sink, the sink turned off
+below about 0.7 V while the wide PMOS still conducted, so the comparator had a second crossing
+below the real one. An lvt sink keeps that crossing below 0.55 V at every corner.
+
+**Device stress of 4.7 V in the clamp run.** With 16 um lvt pieces in the sink, a mid-node of the
+stack was lifted to 2.5 V or more after a fast VOUT step to 1.8 V, while no node of the circuit was
+above 1.8 V, which only the model's charge bookkeeping can do. The sink is now sixteen 8 um pieces,
+each mid-node carries its 1 fF wire load, and the highest mid-node stays at 1.39 V in the same step.
+
+**PGOOD rose at 0.63 V at ss_70c on the ramp.** In the transient the output node ran up to about
+0.45 V at 0.62 V of VOUT before the sink took it back, which touched the first inverter's switching
+point, so whether PGOOD rose there depended on the time step. The inverter is now skewed to switch
+near 0.8 VOUT. Its rising threshold at ss_70c is 0.736 V and its falling one 0.630 V.
 
 **A fast VOUT rise drove the reference chain to -7.5 V.** In the clamp run at 0 dBm, VOUT rises from
 0 to 1.7 V in about 0.3 us, and the long channels pull their charge out of the chain's mid-nodes,
