@@ -10,8 +10,6 @@ XMNA1 P1 GNA1 GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 as=1.74 ad=1.7
 XMNB1 N1 GNB1 GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 as=1.74 ad=1.74 ps=13.74 pd=13.74
 XMPA1 P1 GPA1 V1 V1 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 as=1.45 ad=1.45 ps=12.9 pd=12.9 $ 1 um fingers, narrow width is stronger
 XMPB1 N1 GPB1 V1 V1 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 as=1.45 ad=1.45 ps=12.9 pd=12.9
-CwireP1 P1 GND 3f
-CwireN1 N1 GND 3f
 
 * stage 2, V1 to V2, sized as stage 1
 XCP2 P2 RFP sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
@@ -20,8 +18,6 @@ XMNA2 P2 GNA2 V1 V1 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 as=1.74 ad=1.74 
 XMNB2 N2 GNB2 V1 V1 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 as=1.74 ad=1.74 ps=13.74 pd=13.74
 XMPA2 P2 GPA2 V2 V2 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 as=1.45 ad=1.45 ps=12.9 pd=12.9
 XMPB2 N2 GPB2 V2 V2 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 as=1.45 ad=1.45 ps=12.9 pd=12.9
-CwireP2 P2 GND 3f
-CwireN2 N2 GND 3f
 
 * stage 3, V2 to VOUT, sized as stage 1
 XCP3 P3 RFP sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
@@ -30,8 +26,6 @@ XMNA3 P3 GNA3 V2 V2 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 as=1.74 ad=1.74 
 XMNB3 N3 GNB3 V2 V2 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 as=1.74 ad=1.74 ps=13.74 pd=13.74
 XMPA3 P3 GPA3 VOUT VOUT sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 as=1.45 ad=1.45 ps=12.9 pd=12.9
 XMPB3 N3 GPB3 VOUT VOUT sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 as=1.45 ad=1.45 ps=12.9 pd=12.9
-CwireP3 P3 GND 3f
-CwireN3 N3 GND 3f
 
 * stage reservoirs
 * Each stage gets its own 1 pF because the stack drifts apart without it, and the
