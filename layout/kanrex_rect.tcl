@@ -71,12 +71,9 @@ box 0 0 0 0
 foreach k {1 2 3} {
     set yn [expr {($k - 1) * $pitch}]
     set yp [expr {$yn + 0.35}]
-    set low [lindex {GND V1 V2} [expr {$k - 1}]]
     set rail_above [expr {$k < 3 ? $yn + 0.5 * $pitch + 0.5 : [lindex $vout_rail 1]}]
 
     foreach side {A B} s {-1 1} {
-        set net [expr {$side eq "A" ? "P$k" : "N$k"}]
-
         # NMOS: drain strap outward, source strap to the axis
         set cx [expr {$s * $un}]
         set m [expr {-$s}]
