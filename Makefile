@@ -2,14 +2,15 @@
 CONFIG := signoff/kanrex.toml
 CORNER := tt_27c
 PYTHON := python3
+PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 BENCHES := main sens433 sens915 pce433 yield433 clamp coldstart ilim iq loop pgood s11
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kanrex_*.tcl))
+LAYOUTS := $(wildcard layout/kanrex_*.tcl)
 CONFIGS := $(filter-out signoff/kanrex.limits.toml,$(wildcard signoff/kanrex*.toml))
 CROSSINGS := ss_70c,ff_0c,sf_27c,fs_27c,ss_0c_low,ff_70c_high
 
-.PHONY: all table layout test pytest signoff crossings clean
+.PHONY: all table layout plots test pytest signoff crossings clean
 
 all: table
 
@@ -19,12 +20,22 @@ table: layout
 		--out build/typical || [ $$? -eq 1 ]
 	$(PYTHON) -m kanrex.table build/typical/spec
 
-layout: $(LAYOUTS)
-
-build/layout/%.gds: layout/%.tcl
+# Magic exits with 0 even when a script fails, so each GDS is checked
+layout:
 	mkdir -p build/layout
-	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
-	test -s $@
+	for script in $(LAYOUTS); do \
+		cell=$$(basename $$script .tcl); \
+		rm -f build/layout/$$cell.gds; \
+		$(MAGIC) $$script < /dev/null > build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { echo "$$script wrote no GDS"; exit 1; }; \
+	done
+
+# small pictures of the layouts for the documents
+plots: layout
+	for script in $(LAYOUTS); do \
+		cell=$$(basename $$script .tcl); \
+		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -106,3 +106,20 @@ bench or run that covers it. A second reading of the plan added the cold-start c
        -10.5 dBm available at 433 MHz to retune, so ``sens433``, ``pce433`` and ``yield433`` start
        with VG near its clamp, as in a macro that is already running.
      - ``coldstart`` (BAND low, every node at 0 V, -10 dBm available) at every corner, ``main``
+   * - R3-5
+     - PGOOD rose at 1.15 V at tt_27c and 1.28 V at ss_0c, so at the macro's 1 V point the system
+       never starts. The rising threshold spread 0.34 V over the corners and the hysteresis added
+       0.15 to 0.18 V, so no shift fits rise and fall between 0.95 V and 0.6 V.
+     - Serious
+     - The detector was rebuilt around one PMOS threshold against a long lvt sink in strong
+       inversion, with 65 to 106 mV of hysteresis. The rising threshold spreads 0.19 V over the
+       three corners (0.743 to 0.932 V).
+     - Rows ``pgood_rise``, ``pgood_fall`` and ``pgood_hysteresis`` at every corner,
+       ``pgood_spread`` (30 samples at tt_27c), ``pgood_start``, and the same rows at the six
+       crossings in ``signoff/kanrex_crossings.toml``
+   * - R3-7
+     - The plan named two powers for the mistuned swing at cold start.
+     - Minor
+     - 0.12 V a pin belongs to -10 dBm available, the ``coldstart`` row's power. The plan was
+       corrected, and no circuit changed.
+     - ``coldstart`` at -10 dBm available
