@@ -195,6 +195,35 @@ deadlock. The price is a slower 433 MHz cold start at ss_0c (VG within 5% of its
 6.5 us instead of 4.6 us, in the bank's own fixture). A stronger inverter restored 5.2 us but lost
 the race with 2 pF on the pin. The fixture now carries 0.5 pF on BAND.
 
+## Layout
+
+The rectifier core is drawn by `layout/kanrex_rect.tcl` (5651 um2, about 77 x 73 um). The B half
+mirrors the A half about the RF axis, each stage's two NMOS sit back to back on the axis in their
+own isolated p-well, the three p-wells share one deep n-well tied to VOUT, and each PMOS has its own
+n-well at its stage's high rail. Each side's three coupling capacitors share one met3 column, so
+the RF wiring is equally long on both sides. `signoff run signoff/kanrex_rect.toml` ends SIGNOFF
+PASS: no DRC error in either deck, an LVS match, and a reverse leakage at 1.95 V of 24.5 / 3.9 /
+1455 pA at tt_27c / ss_0c / ff_70c on the extracted netlist. Extracted, each drain node carries
+about 8 fF to ground and the rails (3 fF estimated) and 18.9 fF to its RF pin, and each RF pin
+about 16.7 fF, most of it from the bottom plates.
+
+**The RF plates were shorted to the rails.** The kit's MIM generator always draws a met3/met4
+contact strip for the bottom plate 1.46 um beside the plate, and `bconnect 0` does not remove it.
+On the A side the strip touched the drain straps and rail stubs. The A-side and reservoir
+capacitors are flipped so the strips face outward, and the reservoir strips now carry the V1 and
+V2 links.
+
+**Three stage wells came out as separate nets.** The source trunk stopped 0.05 um short of its
+via2. The trunk was extended.
+
+**Magic found 795 via enclosure errors.** The 0.26 um vias sat on the generator's 0.23 um
+source and drain strips. Met1 is now drawn 0.06 um past each via in y and met2 past it in x.
+
+**The drawn core detunes the 915 MHz state.** With the extracted core in the macro at tt_27c,
+`main` moved from 1.348 V to 1.338 V, but `sens915` needed -13.32 dBm available against -14.22 dBm
+on the schematic (-15.77 against -15.86 dBm delivered), because the core's extra fixed
+capacitance pulls the 915 MHz resonance down. The bank's trim is retuned against the extracted core.
+
 ## Benches
 
 **A settled VOUT was refused.** Near its final value the drift between windows changes sign, and
