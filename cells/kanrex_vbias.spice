@@ -24,10 +24,6 @@ XDNA1 GND GND GNA1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1
 XDNB1 GND GND GNB1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XDPA1 GPA1 GPA1 V1 V1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ high-power diode, off at 1 V
 XDPB1 GPB1 GPB1 V1 V1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-CwireGNA1 GNA1 GND 2f
-CwireGNB1 GNB1 GND 2f
-CwireGPA1 GPA1 GND 2f
-CwireGPB1 GPB1 GND 2f
 
 * stage 2 gates
 XCGNA2 GNA2 RFN sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
@@ -42,10 +38,6 @@ XDNA2 V1 V1 GNA2 GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.4
 XDNB2 V1 V1 GNB2 GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XDPA2 GPA2 GPA2 V2 V2 sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XDPB2 GPB2 GPB2 V2 V2 sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-CwireGNA2 GNA2 GND 2f
-CwireGNB2 GNB2 GND 2f
-CwireGPA2 GPA2 GND 2f
-CwireGPB2 GPB2 GND 2f
 
 * stage 3 gates
 XCGNA3 GNA3 RFN sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
@@ -60,10 +52,6 @@ XDNA3 V2 V2 GNA3 GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.4
 XDNB3 V2 V2 GNB3 GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XDPA3 GPA3 GPA3 VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XDPB3 GPB3 GPB3 VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-CwireGNA3 GNA3 GND 2f
-CwireGNB3 GNB3 GND 2f
-CwireGPA3 GPA3 GND 2f
-CwireGPB3 GPB3 GND 2f
 
 * NMOS gate references
 XCU1P XU1P RFP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18f, with the bleed sets a 1 us settling
@@ -76,8 +64,6 @@ XCHU1 NREF1 GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200f, holds the offset ag
 XBU1 NREF1 NREF1 GND GND sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ bleed, scaled with the pump to settle fast
 XBGN1A NREF1 GNA1 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ gate-driven bleed, weak at the 1 V point
 XBGN1B NREF1 GNB1 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-CwireXU1P XU1P GND 1f
-CwireXU1N XU1N GND 1f
 
 XCU2P XU2P RFP sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCU2N XU2N RFN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -89,8 +75,6 @@ XCHU2 NREF2 V1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XBU2 NREF2 NREF2 V1 V1 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
 XBGN2A NREF2 GNA2 V1 V1 sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XBGN2B NREF2 GNB2 V1 V1 sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-CwireXU2P XU2P GND 1f
-CwireXU2N XU2N GND 1f
 
 XCU3P XU3P RFP sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCU3N XU3N RFN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -102,8 +86,6 @@ XCHU3 NREF3 V2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XBU3 NREF3 NREF3 V2 V2 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
 XBGN3A NREF3 GNA3 V2 V2 sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XBGN3B NREF3 GNB3 V2 V2 sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-CwireXU3P XU3P GND 1f
-CwireXU3N XU3N GND 1f
 
 * PMOS gate references
 XCD1P XD1P RFP sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20f, stiffer, the PMOS tolerates more offset
@@ -116,8 +98,6 @@ XCHD1 V1 PREF1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XBD1 PREF1 PREF1 V1 V1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ bleed, softer than the NMOS side
 XBGP1A PREF1 GPA1 V1 V1 sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate-driven bleed, regular vt stays off at low power
 XBGP1B PREF1 GPB1 V1 V1 sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-CwireXD1P XD1P GND 1f
-CwireXD1N XD1N GND 1f
 
 XCD2P XD2P RFP sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 XCD2N XD2N RFN sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
@@ -129,8 +109,6 @@ XCHD2 V2 PREF2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XBD2 PREF2 PREF2 V2 V2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XBGP2A PREF2 GPA2 V2 V2 sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XBGP2B PREF2 GPB2 V2 V2 sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-CwireXD2P XD2P GND 1f
-CwireXD2N XD2N GND 1f
 
 XCD3P XD3P RFP sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 XCD3N XD3N RFN sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
@@ -142,7 +120,5 @@ XCHD3 VOUT PREF3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XBD3 PREF3 PREF3 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XBGP3A PREF3 GPA3 VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XBGP3B PREF3 GPB3 VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-CwireXD3P XD3P GND 1f
-CwireXD3N XD3N GND 1f
 
 .ends kanrex_vbias

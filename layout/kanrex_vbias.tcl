@@ -1,0 +1,409 @@
+# kanrex_vbias: gate bias network of the three rectifier stages
+#
+# The stages are stacked upwards, each drawn by the same procedure. Every pair is
+# mirrored about the stage axis (x = 0): devices and caps on the RFN side sit left,
+# their RFP twins right. Device pins drop by m2 stubs to m3 tracks in the channels
+# between rows; m4 spines tie a net's tracks together and reach the cap feeds.
+# Coordinates are in um and converted to Magic's internal 5 nm grid.
+
+file mkdir build/layout
+load kanrex_vbias -silent
+snap internal
+drc off
+
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [u [expr {min($x0,$x1)}]] [u [expr {min($y0,$y1)}]] \
+        [u [expr {max($x0,$x1)}]] [u [expr {max($y0,$y1)}]]
+    paint $layer
+}
+
+proc rectc {layer x y w h} {
+    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
+}
+
+# contact stacks
+proc via1 {x y} {
+    rectc m1 $x $y 0.26 0.34
+    rectc m2 $x $y 0.28 0.32
+    rectc via1 $x $y 0.26 0.26
+}
+proc via2 {x y} {
+    rectc m2 $x $y 0.28 0.37
+    rectc m3 $x $y 0.38 0.35
+    rectc via2 $x $y 0.28 0.28
+}
+proc via3 {x y} {
+    rectc m3 $x $y 0.44 0.35
+    rectc m4 $x $y 0.40 0.40
+    rectc via3 $x $y 0.32 0.32
+}
+
+# move the last placed instance so that its bounding box centre lands on (x, y)
+proc centre_on {name x y} {
+    select cell $name
+    set b [box values]
+    set dx [expr {[u $x] - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {[u $y] - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    select clear
+}
+
+# MOS placement and pin geometry
+#
+# With one finger, a top gate contact and a guard ring, the generator draws
+# source and drain strips at +-(l/2 + 0.145) that sit 0.155 (n) or 0.18 (p) below
+# the device centre, and the gate pad 0.16 (n) or 0.205 (p) above the strip top.
+proc mos {name model w l x y {extra {}}} {
+    global pin
+    box 0 0 0 0
+    eval magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l botc 0 $extra
+    centre_on $name $x $y
+    set p [string match p* $model]
+    set off [expr {$p ? 0.18 : 0.155}]
+    set sy [expr {$y - $off}]
+    set stop [expr {$sy + $w / 2.0}]
+    set pin($name,sd) [expr {$l / 2.0 + 0.145}]
+    set pin($name,sy) $sy
+    set pin($name,gy) [expr {$stop + ($p ? 0.635 : 0.59)}]
+    set pin($name,pad) [expr {$stop + ($p ? 0.205 : 0.16)}]
+    set pin($name,ring) [expr {$l / 2.0 + 0.715}]
+    set pin($name,ringy) [expr {$w / 2.0 + ($p ? 0.655 : 0.63)}]
+    set pin($name,well) [list [expr {$l / 2.0 + 0.98}] [expr {$w / 2.0 + ($p ? 0.92 : 0.895)}]]
+    set pin($name,x) $x
+    set pin($name,y) $y
+}
+
+# gate: m1 riser from the pad, via1, m2 up to the track
+proc gate_stub {name ytrack} {
+    global pin
+    set x $pin($name,x)
+    set gy $pin($name,gy)
+    rect m1 [expr {$x - 0.13}] $pin($name,pad) [expr {$x + 0.13}] [expr {$gy + 0.16}]
+    via1 $x $gy
+    rect m2 [expr {$x - 0.14}] $gy [expr {$x + 0.14}] $ytrack
+    via2 $x $ytrack
+}
+
+# source or drain strip (side -1 left, +1 right): via1, m2 down to the track
+proc sd_stub {name side ytrack} {
+    global pin
+    set x [expr {$pin($name,x) + $side * $pin($name,sd)}]
+    set sy $pin($name,sy)
+    via1 $x $sy
+    rect m2 [expr {$x - 0.14}] $sy [expr {$x + 0.14}] $ytrack
+    via2 $x $ytrack
+}
+
+# tie a source strip to the guard ring with local interconnect
+proc body_tie {name side} {
+    global pin
+    set x0 [expr {$pin($name,x) + $side * ($pin($name,sd) - 0.085)}]
+    set x1 [expr {$pin($name,x) + $side * $pin($name,ring)}]
+    rect li $x0 [expr {$pin($name,sy) - 0.1}] $x1 [expr {$pin($name,sy) + 0.1}]
+}
+
+# MIM at its own centre (the m3 plate's centre); flipped ones keep the bottom-plate
+# via3 strip on the outer side
+proc mim {name w x y flip} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    centre_on $name $x $y
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+}
+
+# Stage rows, bottom up. Each device: name model w l x gate left right tie.
+# Net names L and H stand for the stage's low and high rails; tie is the strip
+# bonded to the guard ring (the source, which is the body), or none.
+set rows {
+    sub  {DNA nfet_01v8 0.42 4 -3.5 L L GNA none
+          DNB nfet_01v8 0.42 4 3.5 L GNB L none}
+    low  {BGNA nfet_01v8 0.42 1 -4.9 GNA L NREF left
+          MUNB nfet_01v8_lvt 1 0.15 -2.2 XUP L XUN left
+          BU nfet_01v8_lvt 9 0.15 0 NREF L NREF left
+          MUNA nfet_01v8_lvt 1 0.15 2.2 XUN XUP L right
+          BGNB nfet_01v8 0.42 1 4.9 GNB NREF L right}
+    nref {KNA nfet_01v8_lvt 0.42 0.5 -1.5 GNB NREF GNA left
+          KNB nfet_01v8_lvt 0.42 0.5 1.5 GNA GNB NREF right}
+    pref {MDNB nfet_01v8_lvt 1 0.15 -1.5 XDP PREF XDN left
+          MDNA nfet_01v8_lvt 1 0.15 1.5 XDN XDP PREF right}
+    nrefp {MUPB pfet_01v8_lvt 1 0.35 -1.5 XUP NREF XUN left
+          MUPA pfet_01v8_lvt 1 0.35 1.5 XUN XUP NREF right}
+    prefp {KPA pfet_01v8_lvt 0.42 0.35 -1.5 GPB PREF GPA left
+          KPB pfet_01v8_lvt 0.42 0.35 1.5 GPA GPB PREF right}
+    high {DPA pfet_01v8 0.42 4 -9.5 GPA H GPA left
+          BGPA pfet_01v8 2 0.5 -5.0 GPA H PREF left
+          MDPB pfet_01v8_lvt 1 0.35 -2.5 XDP H XDN left
+          BD pfet_01v8_lvt 0.42 0.5 0 PREF H PREF left
+          MDPA pfet_01v8_lvt 1 0.35 2.5 XDN XDP H right
+          BGPB pfet_01v8 2 0.5 5.0 GPB PREF H right
+          DPB pfet_01v8 0.42 4 9.5 GPB GPB H right}
+}
+
+# extra space below each row (well spacing rules)
+array set space_below {sub 0 low 1.0 nref 0.6 pref 0 nrefp 3.4 prefp 0.6 high 0.6}
+
+# spines: RFN-side nets left, their RFP twins mirrored right
+array set spine_x {
+    GNA -0.6 GPA -1.4 XUN -2.2 XDN -3.0 NREF -3.8 L -12.4
+    GNB 0.6 GPB 1.4 XUP 2.2 XDP 3.0 H 3.8 PREF 12.4
+}
+
+# supply rails, full height
+array set rail_x {GND -14.8 V1 -14.0 V2 14.0 VOUT 14.8}
+
+# inner edge of the RF coupling caps and the via3 that feeds each one
+set cap_edge 17.5
+set feed_x [expr {$cap_edge - 1.6}]
+
+# coupling caps: rows whose centre carries each feed
+set couplers {
+    nref  GNA GNB 5.48
+    pref  XDN XDP 3.16
+    nrefp XUN XUP 3
+    prefp GPA GPB 6.12
+}
+
+set pitch 0.7
+set dnw_half 11.0
+
+# Row plan: stage-relative row centres and channel tracks, the same for every stage
+proc well_half {model w} {
+    if {[string match p* $model]} { return [expr {$w / 2.0 + 0.92}] }
+    return [expr {$w / 2.0 + 0.895}]
+}
+
+set y 0.0
+set plan {}
+foreach {row devices} $rows {
+    set down {}
+    set up {}
+    set half 0.0
+    foreach {name model w l x g left right tie} $devices {
+        foreach n [list $left $right] { if {[lsearch $down $n] < 0} { lappend down $n } }
+        if {[lsearch $up $g] < 0} { lappend up $g }
+        set half [expr {max($half, [well_half $model $w])}]
+    }
+    if {$row eq "sub"} { lappend down GND }
+    if {$row eq "nref"} { lappend up VOUT }
+    set y [expr {$y + $space_below($row)}]
+    set downy {}
+    foreach n $down {
+        lappend downy [expr {$y + 0.55 + [llength $downy] * $pitch}]
+    }
+    set y [expr {$y + 0.4 + [llength $down] * $pitch + 0.6 + $half}]
+    set centre $y
+    set y [expr {$y + $half + 0.6}]
+    set upy {}
+    foreach n $up {
+        lappend upy [expr {$y + 0.35 + [llength $upy] * $pitch}]
+    }
+    set y [expr {$y + 0.4 + [llength $up] * $pitch}]
+    dict set plan $row [list $centre $half $down $downy $up $upy]
+}
+set cap_row_y [expr {$y + 7.0}]
+set band [expr {$cap_row_y + 6.5}]
+puts "stage band height $band"
+
+proc net_of {n k} {
+    set low {GND V1 V2}
+    set high {V1 V2 VOUT}
+    switch -- $n {
+        L { return [lindex $low [expr {$k - 1}]] }
+        H { return [lindex $high [expr {$k - 1}]] }
+        GND - VOUT { return $n }
+        default {
+            if {[string match X* $n]} { return "[string index $n 0][string index $n 1]$k[string index $n 2]" }
+            return "$n$k"
+        }
+    }
+}
+
+# one stage
+proc stage {k y0} {
+    global rows plan spine_x rail_x couplers cap_edge feed_x pin dnw_half cap_row_y
+    set tracks {}
+    set spans {}
+
+    foreach {row devices} $rows {
+        lassign [dict get $plan $row] yc half down downy up upy
+        set yc [expr {$y0 + $yc}]
+        set wmin 1e9
+        set wmax -1e9
+        foreach {name model w l x g left right tie} $devices {
+            set inst "X$name$k"
+            if {$row eq "sub"} {
+                mos $inst $model $w $l $x $yc {viagb 100}
+            } else {
+                mos $inst $model $w $l $x $yc
+            }
+            lassign $pin($inst,well) wx wy
+            set wmin [expr {min($wmin, $x - $wx)}]
+            set wmax [expr {max($wmax, $x + $wx)}]
+
+            set i [lsearch $up $g]
+            set ty [expr {$y0 + [lindex $upy $i]}]
+            gate_stub $inst $ty
+            lappend tracks [list $g $ty $x]
+            foreach n [list $left $right] side {-1 1} {
+                set i [lsearch $down $n]
+                set ty [expr {$y0 + [lindex $downy $i]}]
+                sd_stub $inst $side $ty
+                lappend tracks [list $n $ty [expr {$x + $side * $pin($inst,sd)}]]
+            }
+            if {$tie eq "left"} { body_tie $inst -1 }
+            if {$tie eq "right"} { body_tie $inst 1 }
+            if {$row eq "sub"} {
+                set ry [expr {$pin($inst,y) - $pin($inst,ringy)}]
+                set i [lsearch $down GND]
+                set ty [expr {$y0 + [lindex $downy $i]}]
+                via1 $x $ry
+                rect m2 [expr {$x - 0.14}] $ry [expr {$x + 0.14}] $ty
+                via2 $x $ty
+                lappend tracks [list GND $ty $x]
+            }
+        }
+        dict set spans $row [list $yc $half $wmin $wmax]
+    }
+
+    # isolated p-wells in deep n-well at VOUT; stage 1's low row is substrate
+    set iso [expr {$k == 1 ? {nref pref} : {low nref pref}}]
+    lassign [dict get $spans [lindex $iso 0]] yb hb
+    lassign [dict get $spans pref] yt ht
+    set d0 [expr {$yb - $hb - 0.3 - 1.3}]
+    set d1 [expr {$yt + $ht + 0.3 + 1.3}]
+    rect nwell [expr {-$dnw_half - 0.4}] [expr {$d0 - 0.4}] [expr {$dnw_half + 0.4}] [expr {$d1 + 0.4}]
+    rect dnwell -$dnw_half $d0 $dnw_half $d1
+    foreach row $iso {
+        lassign [dict get $spans $row] yc half x0 x1
+        rect pwell [expr {$x0 - 0.3}] [expr {$yc - $half - 0.3}] [expr {$x1 + 0.3}] [expr {$yc + $half + 0.3}]
+    }
+
+    # n-well tap of the deep n-well, under its VOUT track
+    lassign [dict get $plan nref] - - - - up upy
+    set ty [expr {$y0 + [lindex $upy [lsearch $up VOUT]]}]
+    set tx 8.0
+    rectc nsd $tx $ty 0.41 0.41
+    rectc nsc $tx $ty 0.17 0.17
+    rectc li $tx $ty 0.33 0.33
+    rectc mcon $tx $ty 0.17 0.17
+    via1 $tx $ty
+    via2 $tx $ty
+    lappend tracks [list VOUT $ty $tx]
+
+    # one n-well for each PMOS row
+    foreach row {nrefp prefp high} {
+        lassign [dict get $spans $row] yc half x0 x1
+        rect nwell $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
+    }
+
+    # coupling caps, their feeds on m3 across the row, and the RF plates
+    foreach {row left right w} $couplers {
+        set yc [expr {$y0 + [lindex [dict get $plan $row] 0]}]
+        foreach n [list $left $right] side {-1 1} {
+            set cx [expr {$side * ($cap_edge + $w / 2.0 + 0.73)}]
+            set name [string map {GNA CGNA GNB CGNB GPA CGPA GPB CGPB XUN CUN XUP CUP XDN CDN XDP CDP} $n]
+            mim "X$name$k" $w $cx $yc [expr {$side < 0}]
+            set fx [expr {$side * $feed_x}]
+            rect m4 [expr {$side * ($cap_edge + 0.3)}] [expr {$yc - 0.2}] $fx [expr {$yc + 0.2}]
+            via3 $fx $yc
+            rect m3 $fx [expr {$yc - 0.175}] $spine_x($n) [expr {$yc + 0.175}]
+            lappend tracks [list $n $yc $spine_x($n) feed]
+        }
+    }
+
+    # hold caps above the rows: CHU (NREF over L) left, CHD (H over PREF) right
+    set cy [expr {$y0 + $cap_row_y}]
+    mim "XCHU$k" 10 -6.73 $cy 1
+    mim "XCHD$k" 10 6.73 $cy 0
+    foreach n {NREF L H PREF} { lappend tracks [list $n $cy $spine_x($n) cap] }
+
+    # tracks: each net's stubs joined on m3 in each channel, then to spine and rail
+    set bynet {}
+    foreach t $tracks {
+        lassign $t n ty x kind
+        if {$kind ne ""} { continue }
+        dict lappend bynet "$n $ty" $x
+    }
+    set spine_pts {}
+    dict for {key xs} $bynet {
+        lassign $key n ty
+        set net [net_of $n $k]
+        if {[info exists spine_x($n)]} {
+            lappend xs $spine_x($n)
+            dict lappend spine_pts $n $ty
+            via3 $spine_x($n) $ty
+        }
+        if {[info exists rail_x($net)]} {
+            lappend xs $rail_x($net)
+            via3 $rail_x($net) $ty
+        }
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        # stay above the m3 minimum area (0.24 um2)
+        if {$x1 - $x0 < 0.8} {
+            set xm [expr {($x0 + $x1) / 2.0}]
+            set x0 [expr {$xm - 0.4}]
+            set x1 [expr {$xm + 0.4}]
+        }
+        rect m3 $x0 [expr {$ty - 0.175}] $x1 [expr {$ty + 0.175}]
+    }
+    foreach t $tracks {
+        lassign $t n ty x kind
+        if {$kind eq "feed"} {
+            dict lappend spine_pts $n $ty
+            via3 $spine_x($n) $ty
+        } elseif {$kind eq "cap"} {
+            dict lappend spine_pts $n $ty
+        }
+    }
+    dict for {n ys} $spine_pts {
+        set x $spine_x($n)
+        set ya [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set yb [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        rect m4 [expr {$x - 0.2}] $ya [expr {$x + 0.2}] $yb
+        set net [net_of $n $k]
+        if {[lsearch {GND V1 V2 VOUT} $net] < 0} {
+            box [u [expr {$x - 0.2}]] [u [expr {$yb - 0.4}]] [u [expr {$x + 0.2}]] [u $yb]
+            label $net c metal4
+            if {[regexp {^G[NP][AB][1-3]$} $net]} { port make }
+        }
+    }
+}
+
+set stages 3
+for {set k 1} {$k <= $stages} {incr k} {
+    stage $k [expr {($k - 1) * $band}]
+}
+
+# RF plates, one m3 column each side under its coupling caps
+set top [expr {$stages * $band}]
+set ybot [lindex [dict get $plan nref] 0]
+set ybot [expr {$ybot - 4.0}]
+set ytop [expr {($stages - 1) * $band + [lindex [dict get $plan prefp] 0] + 4.0}]
+rect m3 [expr {$cap_edge - 0.2}] $ybot [expr {$cap_edge + 7.8}] $ytop
+rect m3 [expr {-$cap_edge + 0.2}] $ybot [expr {-$cap_edge - 7.8}] $ytop
+box [u [expr {$cap_edge + 3.0}]] [u $ybot] [u [expr {$cap_edge + 4.0}]] [u [expr {$ybot + 1.0}]]
+label RFP c metal3
+port make
+box [u [expr {-$cap_edge - 4.0}]] [u $ybot] [u [expr {-$cap_edge - 3.0}]] [u [expr {$ybot + 1.0}]]
+label RFN c metal3
+port make
+
+# supply rails
+foreach {net x} [array get rail_x] {
+    rect m4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $top
+    box [u [expr {$x - 0.2}]] [u [expr {$top - 0.6}]] [u [expr {$x + 0.2}]] [u $top]
+    label $net c metal4
+    port make
+}
+
+select top cell
+gds write build/layout/kanrex_vbias.gds
+quit -noprompt
