@@ -124,6 +124,8 @@ proc mim {name w x y flip} {
 set rows {
     sub  {DNA nfet_01v8 0.42 4 -3.5 L L GNA none
           DNB nfet_01v8 0.42 4 3.5 L GNB L none}
+    nrefp {MUPB pfet_01v8_lvt 1 0.35 -1.5 XUP NREF XUN left
+          MUPA pfet_01v8_lvt 1 0.35 1.5 XUN XUP NREF right}
     low  {BGNA nfet_01v8 0.42 1 -4.9 GNA L NREF left
           MUNB nfet_01v8_lvt 1 0.15 -2.2 XUP L XUN left
           BU nfet_01v8_lvt 9 0.15 0 NREF L NREF left
@@ -133,10 +135,6 @@ set rows {
           KNB nfet_01v8_lvt 0.42 0.5 1.5 GNA GNB NREF right}
     pref {MDNB nfet_01v8_lvt 1 0.15 -1.5 XDP PREF XDN left
           MDNA nfet_01v8_lvt 1 0.15 1.5 XDN XDP PREF right}
-    nrefp {MUPB pfet_01v8_lvt 1 0.35 -1.5 XUP NREF XUN left
-          MUPA pfet_01v8_lvt 1 0.35 1.5 XUN XUP NREF right}
-    prefp {KPA pfet_01v8_lvt 0.42 0.35 -1.5 GPB PREF GPA left
-          KPB pfet_01v8_lvt 0.42 0.35 1.5 GPA GPB PREF right}
     high {DPA pfet_01v8 0.42 4 -9.5 GPA H GPA left
           BGPA pfet_01v8 2 0.5 -5.0 GPA H PREF left
           MDPB pfet_01v8_lvt 1 0.35 -2.5 XDP H XDN left
@@ -144,22 +142,26 @@ set rows {
           MDPA pfet_01v8_lvt 1 0.35 2.5 XDN XDP H right
           BGPB pfet_01v8 2 0.5 5.0 GPB PREF H right
           DPB pfet_01v8 0.42 4 9.5 GPB GPB H right}
+    prefp {KPA pfet_01v8_lvt 0.42 0.35 -1.5 GPB PREF GPA left
+          KPB pfet_01v8_lvt 0.42 0.35 1.5 GPA GPB PREF right}
 }
 
 # extra space below each row (well spacing rules)
-array set space_below {sub 0 low 1.0 nref 0.6 pref 0 nrefp 3.4 prefp 0.6 high 0.6}
+array set space_below {sub 0 nrefp 0.6 low 0.6 nref 0.6 pref 0 high 0.6 prefp 0.6}
 
 # spines: RFN-side nets left, their RFP twins mirrored right
 array set spine_x {
-    GNA -0.6 GPA -1.4 XUN -2.2 XDN -3.0 NREF -3.8 L -12.4
-    GNB 0.6 GPB 1.4 XUP 2.2 XDP 3.0 H 3.8 PREF 12.4
+    L -1.0 GNA -2.6 GPA -4.2 XUN -5.8 XDN -7.4 NREF -9.0
+    PREF 1.0 GNB 2.6 GPB 4.2 XUP 5.8 XDP 7.4 H 9.0
 }
+array set twin {GNA GNB GPA GPB XUN XUP XDN XDP NREF H L PREF}
+foreach {a b} [array get twin] { set twin($b) $a }
 
 # supply rails, full height
-array set rail_x {GND -14.8 V1 -14.0 V2 14.0 VOUT 14.8}
+array set rail_x {GND -13.7 V1 -12.9 V2 12.9 VOUT 13.7}
 
 # inner edge of the RF coupling caps and the via3 that feeds each one
-set cap_edge 17.5
+set cap_edge 16.1
 set feed_x [expr {$cap_edge - 1.6}]
 
 # coupling caps: rows whose centre carries each feed
@@ -227,7 +229,7 @@ proc net_of {n k} {
 
 # one stage
 proc stage {k y0} {
-    global rows plan spine_x rail_x couplers cap_edge feed_x pin dnw_half cap_row_y
+    global rows plan spine_x twin rail_x couplers cap_edge feed_x pin dnw_half cap_row_y
     set tracks {}
     set spans {}
 
@@ -288,7 +290,7 @@ proc stage {k y0} {
     # n-well tap of the deep n-well, under its VOUT track
     lassign [dict get $plan nref] - - - - up upy
     set ty [expr {$y0 + [lindex $upy [lsearch $up VOUT]]}]
-    set tx 8.0
+    set tx 8.2
     rectc nsd $tx $ty 0.41 0.41
     rectc nsc $tx $ty 0.17 0.17
     rectc li $tx $ty 0.33 0.33
@@ -318,10 +320,11 @@ proc stage {k y0} {
         }
     }
 
-    # hold caps above the rows: CHU (NREF over L) left, CHD (H over PREF) right
+    # hold caps above the rows, bottom-plate strips facing the axis:
+    # CHU (NREF over L) left, CHD (H over PREF) right
     set cy [expr {$y0 + $cap_row_y}]
-    mim "XCHU$k" 10 -6.73 $cy 1
-    mim "XCHD$k" 10 6.73 $cy 0
+    mim "XCHU$k" 10 -6.67 $cy 0
+    mim "XCHD$k" 10 6.67 $cy 1
     foreach n {NREF L H PREF} { lappend tracks [list $n $cy $spine_x($n) cap] }
 
     # tracks: each net's stubs joined on m3 in each channel, then to spine and rail
@@ -363,10 +366,12 @@ proc stage {k y0} {
             dict lappend spine_pts $n $ty
         }
     }
+    # a spine spans its twin's height too, so both see the same neighbours
     dict for {n ys} $spine_pts {
         set x $spine_x($n)
-        set ya [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-        set yb [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        set all [concat $ys [dict get $spine_pts $twin($n)]]
+        set ya [expr {[tcl::mathfunc::min {*}$all] - 0.2}]
+        set yb [expr {[tcl::mathfunc::max {*}$all] + 0.2}]
         rect m4 [expr {$x - 0.2}] $ya [expr {$x + 0.2}] $yb
         set net [net_of $n $k]
         if {[lsearch {GND V1 V2 VOUT} $net] < 0} {
@@ -384,7 +389,7 @@ for {set k 1} {$k <= $stages} {incr k} {
 
 # RF plates, one m3 column each side under its coupling caps
 set top [expr {$stages * $band}]
-set ybot [lindex [dict get $plan nref] 0]
+set ybot [lindex [dict get $plan nrefp] 0]
 set ybot [expr {$ybot - 4.0}]
 set ytop [expr {($stages - 1) * $band + [lindex [dict get $plan prefp] 0] + 4.0}]
 rect m3 [expr {$cap_edge - 0.2}] $ybot [expr {$cap_edge + 7.8}] $ytop
