@@ -118,7 +118,8 @@ proc mim {name w x y flip} {
     }
 }
 
-# Stage rows, bottom up. Each device: name model w l x gate left right tie.
+# Stage rows, bottom up. The 9 um bleed BU is drawn as three 3 um devices in
+# parallel, which keeps its row low and the pump nets short. Each device: name model w l x gate left right tie.
 # Net names L and H stand for the stage's low and high rails; tie is the strip
 # bonded to the guard ring (the source, which is the body), or none.
 set rows {
@@ -126,11 +127,13 @@ set rows {
           DNB nfet_01v8 0.42 4 3.5 L GNB L none}
     nrefp {MUPB pfet_01v8_lvt 1 0.35 -1.5 XUP NREF XUN left
           MUPA pfet_01v8_lvt 1 0.35 1.5 XUN XUP NREF right}
-    low  {BGNA nfet_01v8 0.42 1 -4.9 GNA L NREF left
-          MUNB nfet_01v8_lvt 1 0.15 -2.2 XUP L XUN left
-          BU nfet_01v8_lvt 9 0.15 0 NREF L NREF left
-          MUNA nfet_01v8_lvt 1 0.15 2.2 XUN XUP L right
-          BGNB nfet_01v8 0.42 1 4.9 GNB NREF L right}
+    low  {BGNA nfet_01v8 0.42 1 -7.1 GNA L NREF left
+          MUNB nfet_01v8_lvt 1 0.15 -4.4 XUP L XUN left
+          BUa nfet_01v8_lvt 3 0.15 -2.2 NREF L NREF left
+          BUb nfet_01v8_lvt 3 0.15 0 NREF L NREF left
+          BUc nfet_01v8_lvt 3 0.15 2.2 NREF NREF L right
+          MUNA nfet_01v8_lvt 1 0.15 4.4 XUN XUP L right
+          BGNB nfet_01v8 0.42 1 7.1 GNB NREF L right}
     nref {KNA nfet_01v8_lvt 0.42 0.5 -1.5 GNB NREF GNA left
           KNB nfet_01v8_lvt 0.42 0.5 1.5 GNA GNB NREF right}
     pref {MDNB nfet_01v8_lvt 1 0.15 -1.5 XDP PREF XDN left
@@ -150,9 +153,10 @@ set rows {
 array set space_below {sub 0 nrefp 0.6 low 0.6 nref 0.6 pref 0 high 0.6 prefp 0.6}
 
 # spines: RFN-side nets left, their RFP twins mirrored right
+# XU and XD never share a height, so they share a column through their caps
 array set spine_x {
-    L -1.0 GNA -2.6 GPA -4.2 XUN -5.8 XDN -7.4 NREF -9.0
-    PREF 1.0 GNB 2.6 GPB 4.2 XUP 5.8 XDP 7.4 H 9.0
+    L -1.0 GNA -2.6 XUN -4.6 XDN -4.6 GPA -6.2 NREF -9.0
+    PREF 1.0 GNB 2.6 XUP 4.6 XDP 4.6 GPB 6.2 H 9.0
 }
 array set twin {GNA GNB GPA GPB XUN XUP XDN XDP NREF H L PREF}
 foreach {a b} [array get twin] { set twin($b) $a }
@@ -164,13 +168,22 @@ array set rail_x {GND -13.7 V1 -12.9 V2 12.9 VOUT 13.7}
 set cap_edge 16.1
 set feed_x [expr {$cap_edge - 1.6}]
 
-# coupling caps: rows whose centre carries each feed
+# gate coupling caps: rows whose centre carries each feed
 set couplers {
     nref  GNA GNB 5.48
-    pref  XDN XDP 3.16
-    nrefp XUN XUP 3
     prefp GPA GPB 6.12
 }
+
+# pump caps sit in their row, across their own spine, with the bottom plate
+# run out on m3 to the RF plate; the pump nodes carry no feed at all
+set pumps {
+    nrefp XUN XUP 3
+    pref  XDN XDP 3.16
+}
+set pump_edge 3.2
+
+# rows that hold a pump cap are tall enough to keep the channels 1.34 um off it
+array set min_half {nrefp 2.4 pref 2.4}
 
 set pitch 0.7
 set dnw_half 11.0
@@ -192,6 +205,7 @@ foreach {row devices} $rows {
         if {[lsearch $up $g] < 0} { lappend up $g }
         set half [expr {max($half, [well_half $model $w])}]
     }
+    if {[info exists min_half($row)]} { set half [expr {max($half, $min_half($row))}] }
     if {$row eq "sub"} { lappend down GND }
     if {$row eq "nref"} { lappend up VOUT }
     set y [expr {$y + $space_below($row)}]
@@ -229,7 +243,7 @@ proc net_of {n k} {
 
 # one stage
 proc stage {k y0} {
-    global rows plan spine_x twin rail_x couplers cap_edge feed_x pin dnw_half cap_row_y
+    global rows plan spine_x twin rail_x couplers pumps pump_edge cap_edge feed_x pin dnw_half cap_row_y
     set tracks {}
     set spans {}
 
@@ -317,6 +331,18 @@ proc stage {k y0} {
             via3 $fx $yc
             rect m3 $fx [expr {$yc - 0.175}] $spine_x($n) [expr {$yc + 0.175}]
             lappend tracks [list $n $yc $spine_x($n) feed]
+        }
+    }
+
+    foreach {row left right w} $pumps {
+        set yc [expr {$y0 + [lindex [dict get $plan $row] 0]}]
+        foreach n [list $left $right] side {-1 1} {
+            set cx [expr {$side * ($pump_edge + $w / 2.0 + 0.73)}]
+            set name [string map {XUN CUN XUP CUP XDN CDN XDP CDP} $n]
+            mim "X$name$k" $w $cx $yc [expr {$side < 0}]
+            set h [expr {$w / 2.0 + 0.2}]
+            rect m3 [expr {$side * ($pump_edge + $w + 1.5)}] [expr {$yc - $h}] [expr {$side * $cap_edge}] [expr {$yc + $h}]
+            lappend tracks [list $n $yc $spine_x($n) cap]
         }
     }
 
