@@ -1,16 +1,11 @@
-# kanrex_vbias: gate bias network of the three rectifier stages
-#
-# The stages are stacked upwards, each drawn by the same procedure. Every pair is
-# mirrored about the stage axis (x = 0): devices and caps on the RFN side sit left,
-# their RFP twins right. Device pins drop by m2 stubs to m3 tracks in the channels
-# between rows; m4 spines tie a net's tracks together and reach the cap feeds.
-# Coordinates are in um and converted to Magic's internal 5 nm grid.
+# kanrex_vbias layout: the rectifier's gate bias network, three stages stacked upwards
 
 file mkdir build/layout
 load kanrex_vbias -silent
 snap internal
 drc off
 
+# coordinates are in um, Magic works on its 5 nm internal grid
 proc u {x} { return [expr {int(round($x * 200.0))}] }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -105,8 +100,7 @@ proc body_tie {name side} {
     rect li $x0 [expr {$pin($name,sy) - 0.1}] $x1 [expr {$pin($name,sy) + 0.1}]
 }
 
-# MIM at its own centre (the m3 plate's centre); flipped ones keep the bottom-plate
-# via3 strip on the outer side
+# MIM centred on its m3 plate; flipping moves the bottom-plate via3 strip to the left
 proc mim {name w x y flip} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
@@ -118,10 +112,14 @@ proc mim {name w x y flip} {
     }
 }
 
-# Stage rows, bottom up. The 9 um bleed BU is drawn as three 3 um devices in
-# parallel, which keeps its row low and the pump nets short. Each device: name model w l x gate left right tie.
-# Net names L and H stand for the stage's low and high rails; tie is the strip
-# bonded to the guard ring (the source, which is the body), or none.
+# Stage rows, bottom up, one body net a row. Every pair is mirrored about the
+# stage axis (x = 0), the RFN side left. Each device reads: name model w l x
+# gate left right tie, where L and H are the stage's low and high rails and tie
+# names the source strip bonded to the guard ring (the body), if any. Gates stub
+# up and sources and drains down to m3 tracks in the channels between rows.
+#
+# The 9 um bleed BU is drawn as three 3 um devices in parallel, which keeps its
+# row low and the pump nets short.
 set rows {
     sub  {DNA nfet_01v8 0.42 4 -3.5 L L GNA none
           DNB nfet_01v8 0.42 4 3.5 L GNB L none}
@@ -152,8 +150,8 @@ set rows {
 # extra space below each row (well spacing rules)
 array set space_below {sub 0 nrefp 0.6 low 0.6 nref 0.6 pref 0 high 0.6 prefp 0.6}
 
-# spines: RFN-side nets left, their RFP twins mirrored right
-# XU and XD never share a height, so they share a column through their caps
+# m4 spines join a net's tracks within the stage: RFN-side nets left, their twins
+# right. XU and XD never share a height, so they share a column through their caps.
 array set spine_x {
     L -1.0 GNA -2.6 XUN -4.6 XDN -4.6 GPA -6.2 NREF -9.0
     PREF 1.0 GNB 2.6 XUP 4.6 XDP 4.6 GPB 6.2 H 9.0
@@ -188,10 +186,34 @@ array set min_half {nrefp 2.4 pref 2.4}
 set pitch 0.7
 set dnw_half 11.0
 
-# Row plan: stage-relative row centres and channel tracks, the same for every stage
+# row plan: stage-relative row centres and channel tracks, the same for every stage
 proc well_half {model w} {
     if {[string match p* $model]} { return [expr {$w / 2.0 + 0.92}] }
     return [expr {$w / 2.0 + 0.895}]
+}
+
+# Track slots of one channel: a gate or pump net whose twin lies wholly on the
+# other side of the axis shares the twin's slot, so the pair is mirrored exactly.
+proc slots {spans} {
+    global twin
+    set slot {}
+    set count 0
+    dict for {n xs} $spans {
+        if {[lsearch {GNA GNB GPA GPB XUN XUP XDN XDP} $n] >= 0 && [dict exists $slot $twin($n)]} {
+            set other [dict get $spans $twin($n)]
+            set a [tcl::mathfunc::max {*}$xs]
+            set b [tcl::mathfunc::min {*}$other]
+            set c [tcl::mathfunc::min {*}$xs]
+            set d [tcl::mathfunc::max {*}$other]
+            if {$a < $b - 1.0 || $c > $d + 1.0} {
+                dict set slot $n [dict get $slot $twin($n)]
+                continue
+            }
+        }
+        dict set slot $n $count
+        incr count
+    }
+    return [list $slot $count]
 }
 
 set y 0.0
@@ -201,27 +223,32 @@ foreach {row devices} $rows {
     set up {}
     set half 0.0
     foreach {name model w l x g left right tie} $devices {
-        foreach n [list $left $right] { if {[lsearch $down $n] < 0} { lappend down $n } }
-        if {[lsearch $up $g] < 0} { lappend up $g }
+        set sd [expr {$l / 2.0 + 0.145}]
+        dict lappend down $left [expr {$x - $sd}]
+        dict lappend down $right [expr {$x + $sd}]
+        dict lappend up $g $x
         set half [expr {max($half, [well_half $model $w])}]
     }
-    if {[info exists min_half($row)]} { set half [expr {max($half, $min_half($row))}] }
-    if {$row eq "sub"} { lappend down GND }
-    if {$row eq "nref"} { lappend up VOUT }
-    set y [expr {$y + $space_below($row)}]
-    set downy {}
-    foreach n $down {
-        lappend downy [expr {$y + 0.55 + [llength $downy] * $pitch}]
+    foreach c {down up} {
+        dict for {n xs} [set $c] {
+            if {[info exists spine_x($n)]} { dict lappend $c $n $spine_x($n) }
+        }
     }
-    set y [expr {$y + 0.4 + [llength $down] * $pitch + 0.6 + $half}]
+    if {[info exists min_half($row)]} { set half [expr {max($half, $min_half($row))}] }
+    if {$row eq "sub"} { dict lappend down GND 0 }
+    if {$row eq "nref"} { dict lappend up VOUT 0 }
+    set y [expr {$y + $space_below($row)}]
+    lassign [slots $down] slot count
+    set downy {}
+    dict for {n i} $slot { dict set downy $n [expr {$y + 0.55 + $i * $pitch}] }
+    set y [expr {$y + 0.4 + $count * $pitch + 0.6 + $half}]
     set centre $y
     set y [expr {$y + $half + 0.6}]
+    lassign [slots $up] slot count
     set upy {}
-    foreach n $up {
-        lappend upy [expr {$y + 0.35 + [llength $upy] * $pitch}]
-    }
-    set y [expr {$y + 0.4 + [llength $up] * $pitch}]
-    dict set plan $row [list $centre $half $down $downy $up $upy]
+    dict for {n i} $slot { dict set upy $n [expr {$y + 0.35 + $i * $pitch}] }
+    set y [expr {$y + 0.4 + $count * $pitch}]
+    dict set plan $row [list $centre $half $downy $upy]
 }
 set cap_row_y [expr {$y + 7.0}]
 set band [expr {$cap_row_y + 6.5}]
@@ -248,7 +275,7 @@ proc stage {k y0} {
     set spans {}
 
     foreach {row devices} $rows {
-        lassign [dict get $plan $row] yc half down downy up upy
+        lassign [dict get $plan $row] yc half downy upy
         set yc [expr {$y0 + $yc}]
         set wmin 1e9
         set wmax -1e9
@@ -263,13 +290,11 @@ proc stage {k y0} {
             set wmin [expr {min($wmin, $x - $wx)}]
             set wmax [expr {max($wmax, $x + $wx)}]
 
-            set i [lsearch $up $g]
-            set ty [expr {$y0 + [lindex $upy $i]}]
+            set ty [expr {$y0 + [dict get $upy $g]}]
             gate_stub $inst $ty
             lappend tracks [list $g $ty $x]
             foreach n [list $left $right] side {-1 1} {
-                set i [lsearch $down $n]
-                set ty [expr {$y0 + [lindex $downy $i]}]
+                set ty [expr {$y0 + [dict get $downy $n]}]
                 sd_stub $inst $side $ty
                 lappend tracks [list $n $ty [expr {$x + $side * $pin($inst,sd)}]]
             }
@@ -277,8 +302,7 @@ proc stage {k y0} {
             if {$tie eq "right"} { body_tie $inst 1 }
             if {$row eq "sub"} {
                 set ry [expr {$pin($inst,y) - $pin($inst,ringy)}]
-                set i [lsearch $down GND]
-                set ty [expr {$y0 + [lindex $downy $i]}]
+                set ty [expr {$y0 + [dict get $downy GND]}]
                 via1 $x $ry
                 rect m2 [expr {$x - 0.14}] $ry [expr {$x + 0.14}] $ty
                 via2 $x $ty
@@ -302,8 +326,7 @@ proc stage {k y0} {
     }
 
     # n-well tap of the deep n-well, under its VOUT track
-    lassign [dict get $plan nref] - - - - up upy
-    set ty [expr {$y0 + [lindex $upy [lsearch $up VOUT]]}]
+    set ty [expr {$y0 + [dict get [lindex [dict get $plan nref] 3] VOUT]}]
     set tx 8.2
     rectc nsd $tx $ty 0.41 0.41
     rectc nsc $tx $ty 0.17 0.17
@@ -319,13 +342,12 @@ proc stage {k y0} {
         rect nwell $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
     }
 
-    # coupling caps, their feeds on m3 across the row, and the RF plates
+    # gate coupling caps on the RF plates, fed on m3 across their row
     foreach {row left right w} $couplers {
         set yc [expr {$y0 + [lindex [dict get $plan $row] 0]}]
         foreach n [list $left $right] side {-1 1} {
             set cx [expr {$side * ($cap_edge + $w / 2.0 + 0.73)}]
-            set name [string map {GNA CGNA GNB CGNB GPA CGPA GPB CGPB XUN CUN XUP CUP XDN CDN XDP CDP} $n]
-            mim "X$name$k" $w $cx $yc [expr {$side < 0}]
+            mim "XC$n$k" $w $cx $yc [expr {$side < 0}]
             set fx [expr {$side * $feed_x}]
             rect m4 [expr {$side * ($cap_edge + 0.3)}] [expr {$yc - 0.2}] $fx [expr {$yc + 0.2}]
             via3 $fx $yc
@@ -334,12 +356,12 @@ proc stage {k y0} {
         }
     }
 
+    # pump caps
     foreach {row left right w} $pumps {
         set yc [expr {$y0 + [lindex [dict get $plan $row] 0]}]
         foreach n [list $left $right] side {-1 1} {
             set cx [expr {$side * ($pump_edge + $w / 2.0 + 0.73)}]
-            set name [string map {XUN CUN XUP CUP XDN CDN XDP CDP} $n]
-            mim "X$name$k" $w $cx $yc [expr {$side < 0}]
+            mim "XC[string range $n 1 end]$k" $w $cx $yc [expr {$side < 0}]
             set h [expr {$w / 2.0 + 0.2}]
             rect m3 [expr {$side * ($pump_edge + $w + 1.5)}] [expr {$yc - $h}] [expr {$side * $cap_edge}] [expr {$yc + $h}]
             lappend tracks [list $n $yc $spine_x($n) cap]
@@ -353,7 +375,7 @@ proc stage {k y0} {
     mim "XCHD$k" 10 6.67 $cy 1
     foreach n {NREF L H PREF} { lappend tracks [list $n $cy $spine_x($n) cap] }
 
-    # tracks: each net's stubs joined on m3 in each channel, then to spine and rail
+    # tracks: a net's stubs in one channel joined on m3, then to its spine and rail
     set bynet {}
     foreach t $tracks {
         lassign $t n ty x kind
