@@ -90,14 +90,23 @@ proc sd_stub {name side ytrack} {
     via1 $x $sy
     rect m2 [expr {$x - 0.14}] $sy [expr {$x + 0.14}] $ytrack
     via2 $x $ytrack
+    return $x
 }
 
-# tie a source strip to the guard ring with local interconnect
-proc body_tie {name side} {
+# A source that is also the body is bonded to the guard ring with local
+# interconnect and leaves from the ring, so that its stub runs 0.57 um further
+# from the drain's: side by side at minimum spacing the two coupled about 1 fF.
+proc body_stub {name side ytrack} {
     global pin
-    set x0 [expr {$pin($name,x) + $side * ($pin($name,sd) - 0.085)}]
-    set x1 [expr {$pin($name,x) + $side * $pin($name,ring)}]
-    rect li $x0 [expr {$pin($name,sy) - 0.1}] $x1 [expr {$pin($name,sy) + 0.1}]
+    set x [expr {$pin($name,x) + $side * $pin($name,ring)}]
+    set sy $pin($name,sy)
+    rect li [expr {$pin($name,x) + $side * ($pin($name,sd) - 0.085)}] [expr {$sy - 0.1}] $x [expr {$sy + 0.1}]
+    rectc li $x $sy 0.33 0.33
+    rectc mcon $x $sy 0.17 0.17
+    via1 $x $sy
+    rect m2 [expr {$x - 0.14}] $sy [expr {$x + 0.14}] $ytrack
+    via2 $x $ytrack
+    return $x
 }
 
 # MIM centred on its m3 plate; flipping moves the bottom-plate via3 strip to the left
@@ -166,6 +175,10 @@ array set rail_x {GND -13.7 V1 -12.9 V2 12.9 VOUT 13.7}
 set cap_edge 16.1
 set feed_x [expr {$cap_edge - 1.6}]
 
+# The RF bus runs down the outer edge of the coupling caps' plates. It is kept
+# narrow because every um2 of it loads the RF pins and detunes the match.
+set rf_bus [expr {$cap_edge + 7.35}]
+
 # gate coupling caps: rows whose centre carries each feed
 set couplers {
     nref  GNA GNB 5.48
@@ -173,7 +186,7 @@ set couplers {
 }
 
 # pump caps sit in their row, across their own spine, with the bottom plate
-# run out on m3 to the RF plate; the pump nodes carry no feed at all
+# run out on m3 to the RF bus; the pump nodes carry no feed at all
 set pumps {
     nrefp XUN XUP 3
     pref  XDN XDP 3.16
@@ -223,8 +236,9 @@ foreach {row devices} $rows {
     set up {}
     set half 0.0
     foreach {name model w l x g left right tie} $devices {
-        set sd [expr {$l / 2.0 + 0.145}]
+        set sd [expr {$l / 2.0 + ($tie eq "left" ? 0.715 : 0.145)}]
         dict lappend down $left [expr {$x - $sd}]
+        set sd [expr {$l / 2.0 + ($tie eq "right" ? 0.715 : 0.145)}]
         dict lappend down $right [expr {$x + $sd}]
         dict lappend up $g $x
         set half [expr {max($half, [well_half $model $w])}]
@@ -270,7 +284,7 @@ proc net_of {n k} {
 
 # one stage
 proc stage {k y0} {
-    global rows plan spine_x twin rail_x couplers pumps pump_edge cap_edge feed_x pin dnw_half cap_row_y
+    global rows plan spine_x twin rail_x couplers pumps pump_edge rf_bus cap_edge feed_x pin dnw_half cap_row_y
     set tracks {}
     set spans {}
 
@@ -293,13 +307,14 @@ proc stage {k y0} {
             set ty [expr {$y0 + [dict get $upy $g]}]
             gate_stub $inst $ty
             lappend tracks [list $g $ty $x]
-            foreach n [list $left $right] side {-1 1} {
+            foreach n [list $left $right] side {-1 1} where {left right} {
                 set ty [expr {$y0 + [dict get $downy $n]}]
-                sd_stub $inst $side $ty
-                lappend tracks [list $n $ty [expr {$x + $side * $pin($inst,sd)}]]
+                if {$tie eq $where} {
+                    lappend tracks [list $n $ty [body_stub $inst $side $ty]]
+                } else {
+                    lappend tracks [list $n $ty [sd_stub $inst $side $ty]]
+                }
             }
-            if {$tie eq "left"} { body_tie $inst -1 }
-            if {$tie eq "right"} { body_tie $inst 1 }
             if {$row eq "sub"} {
                 set ry [expr {$pin($inst,y) - $pin($inst,ringy)}]
                 set ty [expr {$y0 + [dict get $downy GND]}]
@@ -362,8 +377,7 @@ proc stage {k y0} {
         foreach n [list $left $right] side {-1 1} {
             set cx [expr {$side * ($pump_edge + $w / 2.0 + 0.73)}]
             mim "XC[string range $n 1 end]$k" $w $cx $yc [expr {$side < 0}]
-            set h [expr {$w / 2.0 + 0.2}]
-            rect m3 [expr {$side * ($pump_edge + $w + 1.5)}] [expr {$yc - $h}] [expr {$side * $cap_edge}] [expr {$yc + $h}]
+            rect m3 [expr {$side * ($pump_edge + $w + 1.5)}] [expr {$yc - 0.5}] [expr {$side * $rf_bus}] [expr {$yc + 0.5}]
             lappend tracks [list $n $yc $spine_x($n) cap]
         }
     }
@@ -435,19 +449,17 @@ for {set k 1} {$k <= $stages} {incr k} {
     stage $k [expr {($k - 1) * $band}]
 }
 
-# RF plates, one m3 column each side under its coupling caps
+# RF buses, one each side, with the pins at their foot
 set top [expr {$stages * $band}]
-set ybot [lindex [dict get $plan nrefp] 0]
-set ybot [expr {$ybot - 4.0}]
-set ytop [expr {($stages - 1) * $band + [lindex [dict get $plan prefp] 0] + 4.0}]
-rect m3 [expr {$cap_edge - 0.2}] $ybot [expr {$cap_edge + 7.8}] $ytop
-rect m3 [expr {-$cap_edge + 0.2}] $ybot [expr {-$cap_edge - 7.8}] $ytop
-box [u [expr {$cap_edge + 3.0}]] [u $ybot] [u [expr {$cap_edge + 4.0}]] [u [expr {$ybot + 1.0}]]
-label RFP c metal3
-port make
-box [u [expr {-$cap_edge - 4.0}]] [u $ybot] [u [expr {-$cap_edge - 3.0}]] [u [expr {$ybot + 1.0}]]
-label RFN c metal3
-port make
+set ybot [expr {[lindex [dict get $plan nrefp] 0] - 1.0}]
+set ytop [expr {($stages - 1) * $band + [lindex [dict get $plan prefp] 0] + 1.0}]
+foreach net {RFN RFP} side {-1 1} {
+    set x [expr {$side * $rf_bus}]
+    rect m3 [expr {$x - 0.45}] $ybot [expr {$x + 0.45}] $ytop
+    box [u [expr {$x - 0.45}]] [u $ybot] [u [expr {$x + 0.45}]] [u [expr {$ybot + 0.9}]]
+    label $net c metal3
+    port make
+}
 
 # supply rails
 foreach {net x} [array get rail_x] {
