@@ -32,6 +32,7 @@ Vv1 v1 0 {1 / 3}
 Vv2 v2 0 {2 / 3}
 Vvout vout 0 1
 
+.save v(xdut.nref1) v(xdut.nref2) v(xdut.nref3) v(xdut.pref1) v(xdut.pref2) v(xdut.pref3)
 .tran 50p 6u 5u 50p
 .control
 run
