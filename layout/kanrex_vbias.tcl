@@ -93,9 +93,8 @@ proc sd_stub {name side ytrack} {
     return $x
 }
 
-# A source that is also the body is bonded to the guard ring with local
-# interconnect and leaves from the ring, so that its stub runs 0.57 um further
-# from the drain's: side by side at minimum spacing the two coupled about 1 fF.
+# a source that is also the body: bonded to the guard ring with local
+# interconnect, its stub leaves from the ring, clear of the drain's
 proc body_stub {name side ytrack} {
     global pin
     set x [expr {$pin($name,x) + $side * $pin($name,ring)}]
