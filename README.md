@@ -116,29 +116,43 @@ within 0.5 dB. PCE is taken at three delivered powers (-14, -12 and -10 dBm) int
 ## Use
 
 ```
-make          # simulates the macro at typical and prints each bench's figures
-make test     # runs the Python tests, then signoff run on signoff/kanrex.toml
+make              # builds the layouts, runs every bench at tt_27c on all cores, prints one table
+make layout       # draws kanrex_rect and kanrex_vbias in Magic into build/layout/
+make plots        # the layout pictures in doc/plots/ (needs the klayout Python module)
+make crossings    # the shortest benches at the six corner crossings, outside CI
+make test         # the Python tests, then signoff run on every configuration in signoff/
 ```
 
-The project needs ngspice 45, Python 3 with numpy, pytest and matplotlib, and the sign-off command
-`signoff`, which is installed on the machine and not part of this repository. `signoff run` holds
-every figure to the locked limits in `signoff/kanrex.limits.toml` at tt_27c, ss_0c and ff_70c.
-Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is on
-the pending list in `signoff/pending`, which CI prints.
+`make` prints each row of the specification with its figure at typical and whether it is met,
+missed or pending. A missed row does not stop it, and a simulation that fails does. The
+mismatch rows are left out there, because their samples run at ss_0c (yield433) or take 30 runs.
 
-CI (`.ci/run`) installs what is missing and calls `make test`. The last CI run took 2068 s
-(34 minutes) on this 8-core machine, almost all of it in `signoff run`. The search runs stay within
-60 s at 433 MHz and 120 s at 915 MHz (a 3 us held run takes about 45 s and 80 s). The 10 us clamp
-and coldstart runs do not: they take up to 93 s at 433 MHz and 278 s at 915 MHz.
+The project needs ngspice 45, Magic 8.3 with the sky130A kit under `$PDK_ROOT`, Python 3 with
+numpy, pytest and matplotlib, and the sign-off command `signoff`, which is installed on the machine
+and not part of this repository. `signoff run` holds every figure to the locked limits in
+`signoff/kanrex.limits.toml` at tt_27c, ss_0c and ff_70c. Only SIGNOFF PASS on its last line is
+signed off. SIGNOFF OPEN means that every failing item is on the pending list in
+`signoff/pending`, which CI prints.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/kanrex.toml` | models | the whole macro against the locked specification, drawn blocks extracted |
+| `signoff/kanrex_rect.toml` | analog | the drawn rectifier core: DRC, LVS, its reverse leakage, the planted layout fault |
+| `signoff/kanrex_vbias.toml` | analog | the drawn bias network: DRC, LVS, its reference offset |
+| `signoff/kanrex_crossings.toml` | models | the limiter and the detector at the six corner crossings |
+
+CI (`.ci/run`) installs what is missing and calls `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, and the top `kanrex` |
+| `layout/` | one Magic script a drawn block, and the picture script |
 | `benches/` | ngspice decks and the fixture (source, split inductor with its loss, probes, load) |
 | `kanrex/measure/` | raw-file reader, delivered power, PCE, S11, settling and PGOOD judges |
 | `kanrex/` | the command benches (searches, loop gain) and post scripts |
-| `signoff/` | configuration, locked limits, pending list |
+| `signoff/` | configurations, locked limits, crossing corners, pending list |
+| `sweeps/` | the configuration of `make crossings` |
 | `tests/` | known-answer tests, their cases, planted faults |
-| `doc/` | design notes and the design-review table |
+| `doc/` | design notes, the design-review table, layout pictures |

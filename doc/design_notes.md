@@ -224,6 +224,27 @@ source and drain strips. Met1 is now drawn 0.06 um past each via in y and met2 p
 on the schematic (-15.77 against -15.86 dBm delivered), because the core's extra fixed
 capacitance pulls the 915 MHz resonance down. The bank's trim is retuned against the extracted core.
 
+The bias network is drawn by `layout/kanrex_vbias.tcl` (47.8 x 241.8 um). The three stages are
+stacked and drawn by one procedure, each stage in rows of one body net, with every pair mirrored
+about the stage axis. The NREF and PREF NMOS and the stage 2 and 3 low-rail NMOS sit in isolated
+p-wells in a deep n-well tied to VOUT, and each PMOS body net has its own n-well. Its own
+configuration ends SIGNOFF PASS. Extracted, the twin nets differ by less than 0.4 fF (GNA/GNB
+14.8/14.5 fF, GPA/GPB 13.7/13.5 fF, XUN/XUP 10.2/10.1 fF, XDN/XDP 9.3/8.9 fF).
+
+**The first routing shorted the rails.** Supply rails drawn across the 200 fF hold capacitors
+joined V1, V2, VOUT and GND, which LVS showed. The rails now run outside the hold capacitors. A
+wide RF plate added about 48 fF a pin, and a narrow RF bus brought that to about 37 fF.
+
+**The drawn bias network lost the ss_0c point.** With the first drawn block extracted in the
+macro, `main` gave 1.213 V at tt_27c and 1.215 V at ff_70c, but at ss_0c the search never settled:
+held at 1 V with -10.5 dBm available, the macro made 9.8 uA less than the load needs, and the
+reference offsets collapsed (NREF1 at -12 mV, the PREF offsets 2 to 10 mV, against +133 mV and
++330 mV on the schematic). The schematic had assumed 1 fF on each pump node and 2 fF on each gate
+net, where the drawn block has 9 to 10 fF and 14 to 15 fF. Scratch held runs at ss_0c put the loss
+in the pump nodes and the gate nets alike: 5 fF on each pump node alone turned +6.7 uA into
+-2.3 uA, and three times the pump couplings still left -3.4 uA. The bias network was resized with
+those wire loads in its schematic, then drawn again.
+
 ## Benches
 
 **A settled VOUT was refused.** Near its final value the drift between windows changes sign, and
