@@ -111,6 +111,30 @@ coupling kick. With its gate at the stack tap (v13) the peak on a 10 ns current 
 0.42/1, and fingers of 0.42 um round off. The reference is built from series 20 um devices and the
 mirror uses 0.5 um fingers.
 
+**At sf_27c the limiter draws 207 uA at 1.3 V.** The PMOS reference tracks the NMOS sense stack
+at ss_0c and ff_70c, which is why it was chosen, but at the skewed corners they move apart: at
+sf_27c and 1.3 V the stack carries 112 nA (81 nA at tt) and the reference 33 nA (43 nA), so half
+the stack current wins, n1 falls to 0.36 V and the shunt turns on. The fault reaches down to
+9.5 uA at 1.0 V. A reference of thick-oxide NMOS (nfet_g5v0d10v5) with its gates at VOUT, copied by
+a PMOS mirror so that only a mirror ratio depends on the PMOS, closes the window at all nine
+corners, but every version so far breaks another row:
+
+| Version | tt I(1.3 V) / V(0.5 mA) | ss_0c | ff_70c | sf_27c | Change and result |
+|---|---|---|---|---|---|
+| v14 | 0.072 / 1.612 | 0.037 / 1.694 | 0.143 / 1.516 | 0.128 / 1.560 | chain of eleven thick-oxide NMOS, 1:1 mirror w=1 l=2, input quartered. clamp_loop -262 deg at ss_0c_low, because the subthreshold mirror's gm cancels XM1's above a few MHz |
+| v14 with 0.2 to 0.4 pF from the mirror gate to VOUT | same | | | | loop 58 to 65 deg, but 50 us after a ramp to 1.0 V the limiter sinks 15.8 uA (tt) and 25.8 uA (sf) |
+| v15 | 0.083 / 1.390 | 0.042 / 1.456 | 457 / 1.307 | | mirror output widened to w=2. Narrow and wide PMOS differ by 60 mV in threshold, so the ratio was wrong |
+| v15b | 0.083 / 1.553 | 0.042 / 1.650 | 0.168 / 1.435 | | two repeated w=1 output units |
+| v16 | 0.085 / 1.591 | 0.043 / 1.692 | 0.171 / 1.467 | | chain of ten. Loop 27 deg at ss_0c |
+| v17 | 0.071 / 1.619 | 0.037 / 1.711 | 0.142 / 1.518 | | mirror 0.42/16 in moderate inversion, loop 91 deg or more, iq 0.217 uA. A fast rise cuts the chain's top device off for microseconds and the ss_0c clamp run never settled |
+| v18 | same as v17 | | | | holds on the chain's mid-nodes. VOUT cycles between 1.49 and 1.89 V every 3.3 us |
+| v19 | 0.094 / 1.619 | 0.055 / 1.718 | 0.171 / 1.497 | 0.148 / 1.549 | chain of five at twice the current, 2:1 mirror, XP4 halved. ilim met at all nine corners, clamp_loop 96 deg or more, iq 0.231 uA, clamp at ss_0c 433 MHz 1.824 V, but at 915 MHz VOUT still rings by 5 mV after 10 us, so the run never settles |
+
+The limiter stays at v13, and the sf_27c case stays a row of `signoff/kanrex_crossings.toml` on
+the pending list. The next step is to keep part of the PMOS reference for its fast response and add
+the NMOS chain through the mirror (a hand estimate gives a ratio at 1.3 V of 0.71 at sf_27c and 0.67
+at ff_70c), then damp the ring near 0.7 MHz.
+
 ## Bank and VG pump
 
 **The pump stalled at 0.33 V (ss_0c) and 0.03 V (tt_27c).** nfet_03v3_nvt at L = 0.5 um has its
