@@ -25,16 +25,19 @@ BELOW_KNEE = 1.5
 S11_VOUT_TOLERANCE = 20e-3
 RATIO_GUESS_DB = -2.5
 FREE_WINDOW = 0.5e-6
+KNEE_VOUT = 1.4
+KNEE_WINDOW = 1.5e-6
 
 
-TUNED_VG = 1.6
+TUNED_VG = 1.4
 
 
 def start_nodes(vout, tuned_vg):
     """Rails of a fresh run, split evenly over the three stages.
 
-    At 433 MHz VG starts near its clamp, as in a macro that is already tuned. A cold VG is
-    what the coldstart bench starts from.
+    At 433 MHz VG starts near its level at the 1 V point, as in a macro that is already tuned.
+    From a cold VG a held run at ss_0c ends before the bank retunes and looks settled, because
+    nothing has moved. A cold VG is what the coldstart bench starts from.
     """
     nodes = {"vout": vout, "xdut.v1": vout / 3, "xdut.v2": 2 * vout / 3}
     if tuned_vg:
@@ -78,9 +81,16 @@ def held(bench, band, pav_dbm, vout, nodes=None):
 
 
 def free(bench, band, pav_dbm, vout, nodes, vout_tolerance=VOUT_TOLERANCE):
+    """A free-running run into the load.
+
+    Near the limiter's knee VOUT moves with the limiter's slow bias nodes, so a point expected
+    there is judged over longer windows (same tolerance), and its run is long enough for two.
+    """
     bounded(pav_dbm, PAV_RANGE, "available power (dBm)")
-    return settled_run(bench, band, pav_dbm, CONFIRM_DURATION, None, scale_rails(nodes, vout),
-                       window=FREE_WINDOW, vout_tolerance=vout_tolerance)
+    window = KNEE_WINDOW if vout > KNEE_VOUT else FREE_WINDOW
+    duration = max(CONFIRM_DURATION, 2 * window + FREE_WINDOW)
+    return settled_run(bench, band, pav_dbm, duration, None, scale_rails(nodes, vout),
+                       window=window, vout_tolerance=vout_tolerance)
 
 
 def ratio_at(first, second, vout):
@@ -185,7 +195,7 @@ def sens_bench(band):
     figure("vout_v", final)
 
 
-PCE_POWERS_DBM = (-14.0, -12.0, -10.0)
+PCE_POWERS_DBM = (-14.0, -13.0, -12.0)
 
 
 def pce_bench():
