@@ -3,7 +3,7 @@
 
 * bank MIM and fixed trim sides, tuned at top level
 * The trim is what is left of the 915 MHz state's 0.55 pF a pin once the off switch, the
-* shorted pump couplings and the core are counted; retune it against the extracted core.
+* shorted pump couplings and the core are counted. Retune it against the extracted core.
 .param mim_side=32.4 trim_side=2
 
 * bank MIM to each drain node
@@ -63,10 +63,10 @@ XDPUMP8 pump7 pump7 pump8 GND sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0
 XDPUMP9 pump8 pump8 pump9 GND sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.9 puts Vt near 0.1 V
 XDPUMP10 pump9 pump9 pump10 GND sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.9 puts Vt near 0.1 V
 XDPUMP11 pump10 pump10 pump11 GND sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.9 puts Vt near 0.1 V
-XDPUMP12 pump11 pump11 pump12 GND sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.9 puts Vt near 0.1 V
-XDPUMP13 pump12 pump12 pump13 GND sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.9 puts Vt near 0.1 V
-XDPUMP14 pump13 pump13 pump14 GND sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.9 puts Vt near 0.1 V
-XDPUMP15 pump14 pump14 vg GND sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.9 puts Vt near 0.1 V
+XDPUMP12 pump11 pump11 pump12 GND sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always running, even at 915 MHz, so kept small to lose less
+XDPUMP13 pump12 pump12 pump13 GND sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always running, even at 915 MHz, so kept small to lose less
+XDPUMP14 pump13 pump13 pump14 GND sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always running, even at 915 MHz, so kept small to lose less
+XDPUMP15 pump14 pump14 vg GND sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always running, even at 915 MHz, so kept small to lose less
 CwirePUMP1 pump1 GND 2f
 CwirePUMP2 pump2 GND 2f
 CwirePUMP3 pump3 GND 2f
@@ -93,6 +93,12 @@ XTHR2 pump3 thr pump4 GND sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.
 XTHR3 pump5 thr pump6 GND sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ Ron vs load on the pump nodes
 XTHR4 pump7 thr pump8 GND sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ Ron vs load on the pump nodes
 XTHR5 pump9 BAND pump10 GND sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 915 MHz only, Ron vs load on the pump nodes
+
+* Pin the top shorted pair to GND. Otherwise the pump current reaches it through the still
+* pairs' diodes, which leave it several hundred mV below GND at 0 dBm and overstress the
+* throttle gates.
+XPIN8 pump8 thr GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DC pump current only
+XPIN10 pump10 BAND GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DC pump current only
 
 * throttle enable
 * thr rises once sw or BAND is up. The sw input is a regular-Vt device, so the throttle follows
@@ -125,7 +131,7 @@ CwireCLAMPSENSE clampsense GND 1f
 * band decode
 * A grounded BAND lets XINVP raise sw, which turns the keeper off, so the pad
 * then draws only keeper leakage. An open BAND is charged by the keeper,
-* which is sized to outrun XINVP with up to 2 pF of pad on BAND.
+* which is sized to outrun XINVP with the 0.5 pF pad on BAND.
 XKEEP BAND sw vg vg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges pad ahead of sw
 XINVP sw BAND vg vg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts sw within a few us from the mistuned swing, still slow vs keeper
 XINVN sw BAND GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low trip point

@@ -55,11 +55,14 @@ def settled_run(bench, band, pav_dbm, duration, hold=None, nodes=None, window=No
     extra = ({"hold_tolerance": GUIDE_TOLERANCE} if hold is not None
              else {"vout_tolerance": vout_tolerance})
     result = bench.run(band, pav_dbm, duration, hold=hold, nodes=nodes, window=window, **extra)
+    next_duration = NEXT_DURATION + (window or 0)
+    if window:
+        next_duration = max(next_duration, 2 * window + FREE_WINDOW)
     for _ in range(CONTINUATIONS):
         if result.settled:
             return result
-        result = bench.run(band, pav_dbm, NEXT_DURATION + (window or 0), hold=hold,
-                           nodes=result.nodes, window=window, **extra)
+        result = bench.run(band, pav_dbm, next_duration, hold=hold, nodes=result.nodes,
+                           window=window, **extra)
     if not result.settled:
         raise RunError(f"{result.name} has not settled: {result.remaining:.3g} still to come")
     return result
@@ -195,22 +198,34 @@ def sens_bench(band):
     figure("vout_v", final)
 
 
-PCE_POWERS_DBM = (-14.0, -13.0, -12.0)
+PCE_START_DBM = -14.0
+PCE_STEP_DB = 1.0
 
 
 def pce_bench():
-    """Three free-running points into the load and a parabola through them."""
+    """Three free-running points into the load around the peak, and a parabola through them.
+
+    The first two points sit at PCE_START_DBM and one step below. The third goes one more step
+    down if PCE still rose there, otherwise one step above the first, so the grid brackets the
+    peak whether the limiter's knee comes early (ff_70c) or late (ss_0c).
+    """
     bench = Bench("pce433")
     points = []
-    nodes = None
-    ratio = RATIO_GUESS_DB
-    for target in PCE_POWERS_DBM:
-        confirm, vout = at_delivered(bench, 0, target, nodes=nodes, ratio_guess_db=ratio)
+    carried = {"nodes": None, "ratio": RATIO_GUESS_DB}
+
+    def measure(target):
+        confirm, vout = at_delivered(bench, 0, target, nodes=carried["nodes"],
+                                     ratio_guess_db=carried["ratio"])
         efficiency = 100 * rf.pce(vout, RLOAD, rf.watts(target))
         bench.note(f"  {target:.1f} dBm delivered: {vout:.4f} V, PCE {efficiency:.2f} %")
         points.append((target, efficiency))
-        nodes = confirm.nodes
-        ratio = confirm.ratio_db
+        carried["nodes"] = confirm.nodes
+        carried["ratio"] = confirm.ratio_db
+        return efficiency
+
+    start = measure(PCE_START_DBM)
+    below = measure(PCE_START_DBM - PCE_STEP_DB)
+    measure(PCE_START_DBM - 2 * PCE_STEP_DB if below > start else PCE_START_DBM + PCE_STEP_DB)
     pin, fitted = parabola_peak(points)
     best = max(points, key=lambda point: point[1])
     figure("peak_pct", best[1])
