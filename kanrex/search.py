@@ -97,11 +97,17 @@ def free(bench, band, pav_dbm, vout, nodes, vout_tolerance=VOUT_TOLERANCE):
 
 
 def ratio_at(first, second, vout):
-    """Delivered over available power at a VOUT, linear between two held runs."""
+    """Delivered over available power at a VOUT, linear between two held runs.
+
+    Outside the two runs the nearer run's ratio is kept. At ss_0c the ratio moves by several
+    dB between 1 V and 1.3 V, and a straight extrapolation to the knee gave more delivered
+    than available power.
+    """
     if abs(second.vout - first.vout) < 1e-6:
         return second.ratio_db
     slope = (second.ratio_db - first.ratio_db) / (second.vout - first.vout)
-    return second.ratio_db + slope * (vout - second.vout)
+    low, high = sorted((first.vout, second.vout))
+    return second.ratio_db + slope * (min(max(vout, low), high) - second.vout)
 
 
 def load_line(first, second, rload, delivered_w):
