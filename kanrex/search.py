@@ -212,8 +212,9 @@ def pce_bench():
     """Three free-running points into the load around the peak, and a parabola through them.
 
     The first two points sit at PCE_START_DBM and one step below. The third goes one more step
-    down if PCE still rose there, otherwise one step above the first, so the grid brackets the
-    peak whether the limiter's knee comes early (ff_70c) or late (ss_0c).
+    down if PCE still rose there, otherwise one step above the first, so the grid brackets a
+    peak on either side of the first point. A point above the first one sits near the limiter's
+    knee and gets the longer settling windows of free().
     """
     bench = Bench("pce433")
     points = []
