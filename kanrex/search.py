@@ -25,16 +25,19 @@ BELOW_KNEE = 1.5
 S11_VOUT_TOLERANCE = 20e-3
 RATIO_GUESS_DB = -2.5
 FREE_WINDOW = 0.5e-6
+KNEE_VOUT = 1.4
+KNEE_WINDOW = 1.5e-6
 
 
-TUNED_VG = 1.6
+TUNED_VG = 1.4
 
 
 def start_nodes(vout, tuned_vg):
     """Rails of a fresh run, split evenly over the three stages.
 
-    At 433 MHz VG starts near its clamp, as in a macro that is already tuned. A cold VG is
-    what the coldstart bench starts from.
+    At 433 MHz VG starts near its level at the 1 V point, as in a macro that is already tuned.
+    From a cold VG a held run at ss_0c ends before the bank retunes and looks settled, because
+    nothing has moved. A cold VG is what the coldstart bench starts from.
     """
     nodes = {"vout": vout, "xdut.v1": vout / 3, "xdut.v2": 2 * vout / 3}
     if tuned_vg:
@@ -52,11 +55,14 @@ def settled_run(bench, band, pav_dbm, duration, hold=None, nodes=None, window=No
     extra = ({"hold_tolerance": GUIDE_TOLERANCE} if hold is not None
              else {"vout_tolerance": vout_tolerance})
     result = bench.run(band, pav_dbm, duration, hold=hold, nodes=nodes, window=window, **extra)
+    next_duration = NEXT_DURATION + (window or 0)
+    if window:
+        next_duration = max(next_duration, 2 * window + FREE_WINDOW)
     for _ in range(CONTINUATIONS):
         if result.settled:
             return result
-        result = bench.run(band, pav_dbm, NEXT_DURATION + (window or 0), hold=hold,
-                           nodes=result.nodes, window=window, **extra)
+        result = bench.run(band, pav_dbm, next_duration, hold=hold, nodes=result.nodes,
+                           window=window, **extra)
     if not result.settled:
         raise RunError(f"{result.name} has not settled: {result.remaining:.3g} still to come")
     return result
@@ -78,17 +84,30 @@ def held(bench, band, pav_dbm, vout, nodes=None):
 
 
 def free(bench, band, pav_dbm, vout, nodes, vout_tolerance=VOUT_TOLERANCE):
+    """A free-running run into the load.
+
+    Near the limiter's knee VOUT moves with the limiter's slow bias nodes, so a point expected
+    there is judged over longer windows (same tolerance), and its run is long enough for two.
+    """
     bounded(pav_dbm, PAV_RANGE, "available power (dBm)")
-    return settled_run(bench, band, pav_dbm, CONFIRM_DURATION, None, scale_rails(nodes, vout),
-                       window=FREE_WINDOW, vout_tolerance=vout_tolerance)
+    window = KNEE_WINDOW if vout > KNEE_VOUT else FREE_WINDOW
+    duration = max(CONFIRM_DURATION, 2 * window + FREE_WINDOW)
+    return settled_run(bench, band, pav_dbm, duration, None, scale_rails(nodes, vout),
+                       window=window, vout_tolerance=vout_tolerance)
 
 
 def ratio_at(first, second, vout):
-    """Delivered over available power at a VOUT, linear between two held runs."""
+    """Delivered over available power at a VOUT, linear between two held runs.
+
+    Outside the two runs the nearer run's ratio is kept. At ss_0c the ratio moves by several
+    dB between 1 V and 1.3 V, and a straight extrapolation to the knee gave more delivered
+    than available power.
+    """
     if abs(second.vout - first.vout) < 1e-6:
         return second.ratio_db
     slope = (second.ratio_db - first.ratio_db) / (second.vout - first.vout)
-    return second.ratio_db + slope * (vout - second.vout)
+    low, high = sorted((first.vout, second.vout))
+    return second.ratio_db + slope * (min(max(vout, low), high) - second.vout)
 
 
 def load_line(first, second, rload, delivered_w):
@@ -185,22 +204,35 @@ def sens_bench(band):
     figure("vout_v", final)
 
 
-PCE_POWERS_DBM = (-14.0, -12.0, -10.0)
+PCE_START_DBM = -14.0
+PCE_STEP_DB = 1.0
 
 
 def pce_bench():
-    """Three free-running points into the load and a parabola through them."""
+    """Three free-running points into the load around the peak, and a parabola through them.
+
+    The first two points sit at PCE_START_DBM and one step below. The third goes one more step
+    down if PCE still rose there, otherwise one step above the first, so the grid brackets a
+    peak on either side of the first point. A point above the first one sits near the limiter's
+    knee and gets the longer settling windows of free().
+    """
     bench = Bench("pce433")
     points = []
-    nodes = None
-    ratio = RATIO_GUESS_DB
-    for target in PCE_POWERS_DBM:
-        confirm, vout = at_delivered(bench, 0, target, nodes=nodes, ratio_guess_db=ratio)
+    carried = {"nodes": None, "ratio": RATIO_GUESS_DB}
+
+    def measure(target):
+        confirm, vout = at_delivered(bench, 0, target, nodes=carried["nodes"],
+                                     ratio_guess_db=carried["ratio"])
         efficiency = 100 * rf.pce(vout, RLOAD, rf.watts(target))
         bench.note(f"  {target:.1f} dBm delivered: {vout:.4f} V, PCE {efficiency:.2f} %")
         points.append((target, efficiency))
-        nodes = confirm.nodes
-        ratio = confirm.ratio_db
+        carried["nodes"] = confirm.nodes
+        carried["ratio"] = confirm.ratio_db
+        return efficiency
+
+    start = measure(PCE_START_DBM)
+    below = measure(PCE_START_DBM - PCE_STEP_DB)
+    measure(PCE_START_DBM - 2 * PCE_STEP_DB if below > start else PCE_START_DBM + PCE_STEP_DB)
     pin, fitted = parabola_peak(points)
     best = max(points, key=lambda point: point[1])
     figure("peak_pct", best[1])
