@@ -165,6 +165,67 @@ pfet_01v8_lvt 0.42/1 keeper wins the race when BAND carries only the cell's own 
 0.45 to 0.5 ps, and 0.6 dB with 1.95 pF and 2.5 kOhm a pin needs Ron = 2.2 Ohm, which would raise
 the off capacitance above 0.15 pF. The loss is carried in the sensitivity figures.
 
+**The bank took 47% of the delivered power at the 1 V point.** The first bank had one switch from
+each bank capacitor to GND and a 14-stage pump that burned its surplus in the VG clamp. The bank
+now has one floating lvt switch (480 um) between the two drain nodes, which the differential
+current sees as Ron/2 a side, two 24 um switches from the drain nodes to GND for the common mode,
+and a drain lift that holds the drain nodes near 0.4 V with BAND open. Once the decode has settled,
+the lowest pump node pairs are shorted (`thr`), which leaves six stages at 433 MHz and four at
+915 MHz, so VG sits below the clamp's knee. Probed scratch runs of the whole macro with VOUT held
+at 1 V (trapezoidal, 40 points a period) give the bank's share of the delivered power:
+
+| Band, corner | Switch | Pump, clamp and decode | Total | Budget |
+|---|---|---|---|---|
+| 433 MHz, tt_27c | 14.6% | 5.1% | 19.6% | 25% |
+| 433 MHz, ss_0c | 17.3% | 2.6% | 19.9% | 25% |
+| 433 MHz, ff_70c | 11.7% | 8.7% | 20.5% | 25% |
+| 915 MHz, tt_27c | 4.6% | 5.1% | 10.3% | 10% |
+| 915 MHz, ss_0c | 6.1% | 4.5% | 11.3% | 10% |
+
+The 915 MHz share is slightly over its budget. About 0.5 uW of its pump figure is reactive current
+in the pair shorts and about 1 uW is the loss of the four-stage native pump itself. 915 MHz at
+ff_70c was not probed.
+
+**Shorting single pump nodes to GND left about 1.2 uW in the pump.** A bare six-stage pump with no
+clamp still drew 1.0 to 1.2 uW at 0.295 V a pin (tt_27c), because the native diodes themselves
+lose power. The pump is throttled by shorting node pairs, and its upper diodes are 1 um wide.
+
+**A drain lift fed from BAND lost the decode race at 915 MHz.** At ss_0c BAND stayed at 9 mV, `sw`
+rose to 0.55 V, the pins fell to 78 mV and coldstart at 915 MHz gave 1 mV. The lift hangs from VG
+through a pfet gated by `sw`.
+
+**Separate throttle sets for `sw` and BAND loaded the pump nodes.** Bank alone, ss_0c, 0.12 V a
+pin: `sw` passed 0.5 V after 5.0 us against 2.85 us without the BAND set. One set on `thr` remains.
+
+**`sw` lagged VG by more than 1 us.** With XINVP at 0.42 um, `sw` passed 0.5 V at 3.42 us while VG
+did at 2.27 us (bank alone, ss_0c). At 1 um it passes at 2.15 us, and the open-BAND race is still
+won at ss_0c with 0.5 pF on the pad. In a scratch run of the whole macro at ss_0c, -10 dBm
+available, BAND grounded and every node from 0 V, `sw` passes 0.5 V at 2.08 us.
+
+**Stress reached 2.13 V on the throttle switches at 0 dBm.** The chain of shorted pairs sat below
+GND, so the gates of XTHR4 and XTHR5 saw 2.13 V (433 MHz) and 1.97 V (915 MHz) at ss_0c. XPIN8 and
+XPIN10 pin the top shorted pair to GND, and the stress row gives 1.836 V there.
+
+**The main bench could not start from a cold VG.** At ss_0c the first held run delivered
+-33.2 dBm, was judged settled because nothing had moved, and the next step left the search's
+range (+9.7 dBm available). The 433 MHz searches start with VG at 1.4 V.
+
+**The pce433 search failed at ss_0c with "inf still to come".** Extrapolating the delivered over
+available ratio past the two held runs asked for -15.09 dBm available for -14 dBm delivered, and
+the free run fell to 0.37 V. The ratio is now held at the nearer run outside the two held runs.
+Points near the limiter's knee get 1.5 us settling windows and continuations long enough for two
+of them, and the grid is placed around the measured peak.
+
+**The off switch loses power through its drains.** AC analysis at 915 MHz, 0.3 V a pin, 400 um
+switch: 0.70 uW with the drains at 0.5 V, 1.01 uW at 0 V and 0.48 uW at 1.0 V. This is why the drain
+lift matters.
+
+**The benches' integration damps the tank.** Gear integration at 25 points a period adds about
+0.4% of the reactive power as loss in every capacitor and inductor. The same held run at tt_27c
+gave 42.3% with gear at 25 points, 49.7% with gear at 80 points and 49.4% with trapezoidal
+integration at 25 points. So coldstart (25 points) reads low, clamp (30 points) reads its peak and
+stress slightly low, and the search benches (40 points) read PCE about 1.7 points low.
+
 ## Power-good detector
 
 **The thresholds sat above the plan.** The first detector rose at 1.15 V and fell at 0.99 V at
