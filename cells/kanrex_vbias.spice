@@ -12,10 +12,10 @@
 * NMOS in the clamps and pumps sit in isolated p-wells at their source.
 
 * stage 1 gates
-XCGNA1 GNA1 RFN sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 60f, small so rail steps move little charge
-XCGNB1 GNB1 RFP sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-XCGPA1 GPA1 RFN sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12 $ 75f, pfet gate is larger
-XCGPB1 GPB1 RFP sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
+XCGNA1 GNA1 RFN sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32 $ 80f, covers the gate wiring, small so rail steps move little charge
+XCGNB1 GNB1 RFP sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
+XCGPA1 GPA1 RFN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100f, pfet gate is larger
+XCGPB1 GPB1 RFP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XKNA1 GNA1 GNB1 NREF1 NREF1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak clamp, little swing loss
 XKNB1 GNB1 GNA1 NREF1 NREF1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XKPA1 GPA1 GPB1 PREF1 PREF1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ lvt, conducts at the gate swing
@@ -26,10 +26,10 @@ XDPA1 GPA1 GPA1 V1 V1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.
 XDPB1 GPB1 GPB1 V1 V1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * stage 2 gates
-XCGNA2 GNA2 RFN sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-XCGNB2 GNB2 RFP sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-XCGPA2 GPA2 RFN sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-XCGPB2 GPB2 RFP sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
+XCGNA2 GNA2 RFN sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
+XCGNB2 GNB2 RFP sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
+XCGPA2 GPA2 RFN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCGPB2 GPB2 RFP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XKNA2 GNA2 GNB2 NREF2 NREF2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XKNB2 GNB2 GNA2 NREF2 NREF2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XKPA2 GPA2 GPB2 PREF2 PREF2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -40,10 +40,10 @@ XDPA2 GPA2 GPA2 V2 V2 sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.
 XDPB2 GPB2 GPB2 V2 V2 sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * stage 3 gates
-XCGNA3 GNA3 RFN sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-XCGNB3 GNB3 RFP sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-XCGPA3 GPA3 RFN sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-XCGPB3 GPB3 RFP sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
+XCGNA3 GNA3 RFN sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
+XCGNB3 GNB3 RFP sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
+XCGPA3 GPA3 RFN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCGPB3 GPB3 RFP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XKNA3 GNA3 GNB3 NREF3 NREF3 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XKNB3 GNB3 GNA3 NREF3 NREF3 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XKPA3 GPA3 GPB3 PREF3 PREF3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -54,8 +54,8 @@ XDPA3 GPA3 GPA3 VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 p
 XDPB3 GPB3 GPB3 VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * NMOS gate references
-XCU1P XU1P RFP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18f, with the bleed sets a 1 us settling
-XCU1N XU1N RFN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCU1P XU1P RFP sky130_fd_pr__cap_mim_m3_1 w=6 l=7.5 $ 90f, keeps the pump swing against 10 fF of wiring
+XCU1N XU1N RFN sky130_fd_pr__cap_mim_m3_1 w=6 l=7.5
 XMU1NA XU1P XU1N GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ strong switches for a stiff reference
 XMU1NB XU1N XU1P GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMU1PA XU1P XU1N NREF1 NREF1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -65,8 +65,8 @@ XBU1 NREF1 NREF1 GND GND sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 
 XBGN1A NREF1 GNA1 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ gate-driven bleed, weak at the 1 V point
 XBGN1B NREF1 GNB1 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-XCU2P XU2P RFP sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCU2N XU2N RFN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCU2P XU2P RFP sky130_fd_pr__cap_mim_m3_1 w=6 l=7.5
+XCU2N XU2N RFN sky130_fd_pr__cap_mim_m3_1 w=6 l=7.5
 XMU2NA XU2P XU2N V1 V1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMU2NB XU2N XU2P V1 V1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMU2PA XU2P XU2N NREF2 NREF2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -76,8 +76,8 @@ XBU2 NREF2 NREF2 V1 V1 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps
 XBGN2A NREF2 GNA2 V1 V1 sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XBGN2B NREF2 GNB2 V1 V1 sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-XCU3P XU3P RFP sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCU3N XU3N RFN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCU3P XU3P RFP sky130_fd_pr__cap_mim_m3_1 w=6 l=7.5
+XCU3N XU3N RFN sky130_fd_pr__cap_mim_m3_1 w=6 l=7.5
 XMU3NA XU3P XU3N V2 V2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMU3NB XU3N XU3P V2 V2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMU3PA XU3P XU3N NREF3 NREF3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -88,8 +88,8 @@ XBGN3A NREF3 GNA3 V2 V2 sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=
 XBGN3B NREF3 GNB3 V2 V2 sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * PMOS gate references
-XCD1P XD1P RFP sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20f, stiffer, the PMOS tolerates more offset
-XCD1N XD1N RFN sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+XCD1P XD1P RFP sky130_fd_pr__cap_mim_m3_1 w=6 l=8.34 $ 100f, stiffer, the PMOS needs the larger offset
+XCD1N XD1N RFN sky130_fd_pr__cap_mim_m3_1 w=6 l=8.34
 XMD1NA XD1P XD1N PREF1 PREF1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMD1NB XD1N XD1P PREF1 PREF1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMD1PA XD1P XD1N V1 V1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -99,8 +99,8 @@ XBD1 PREF1 PREF1 V1 V1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.12
 XBGP1A PREF1 GPA1 V1 V1 sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate-driven bleed, regular vt stays off at low power
 XBGP1B PREF1 GPB1 V1 V1 sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-XCD2P XD2P RFP sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-XCD2N XD2N RFN sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+XCD2P XD2P RFP sky130_fd_pr__cap_mim_m3_1 w=6 l=8.34
+XCD2N XD2N RFN sky130_fd_pr__cap_mim_m3_1 w=6 l=8.34
 XMD2NA XD2P XD2N PREF2 PREF2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMD2NB XD2N XD2P PREF2 PREF2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMD2PA XD2P XD2N V2 V2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -110,8 +110,8 @@ XBD2 PREF2 PREF2 V2 V2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.12
 XBGP2A PREF2 GPA2 V2 V2 sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XBGP2B PREF2 GPB2 V2 V2 sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-XCD3P XD3P RFP sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-XCD3N XD3N RFN sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+XCD3P XD3P RFP sky130_fd_pr__cap_mim_m3_1 w=6 l=8.34
+XCD3N XD3N RFN sky130_fd_pr__cap_mim_m3_1 w=6 l=8.34
 XMD3NA XD3P XD3N PREF3 PREF3 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMD3NB XD3N XD3P PREF3 PREF3 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMD3PA XD3P XD3N VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -109,9 +109,10 @@ proc body_stub {name side ytrack} {
 }
 
 # MIM centred on its m3 plate; flipping moves the bottom-plate via3 strip to the left
-proc mim {name w x y flip} {
+proc mim {name w x y flip {l {}}} {
+    if {$l eq ""} { set l $w }
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
     centre_on $name $x $y
     if {$flip} {
         select cell $name
@@ -160,9 +161,11 @@ array set space_below {sub 0 nrefp 0.6 low 0.6 nref 0.6 pref 0 high 0.6 prefp 0.
 
 # m4 spines join a net's tracks within the stage: RFN-side nets left, their twins
 # right. XU and XD never share a height, so they share a column through their caps.
+# NREF and H run just outside the pump caps' bottom-plate strips, where they still
+# land on the hold caps' top plates.
 array set spine_x {
-    L -1.0 GNA -2.6 XUN -4.6 XDN -4.6 GPA -6.2 NREF -9.0
-    PREF 1.0 GNB 2.6 XUP 4.6 XDP 4.6 GPB 6.2 H 9.0
+    L -1.0 GNA -2.6 XUN -4.6 XDN -4.6 GPA -6.2 NREF -11.8
+    PREF 1.0 GNB 2.6 XUP 4.6 XDP 4.6 GPB 6.2 H 11.8
 }
 array set twin {GNA GNB GPA GPB XUN XUP XDN XDP NREF H L PREF}
 foreach {a b} [array get twin] { set twin($b) $a }
@@ -174,26 +177,29 @@ array set rail_x {GND -13.7 V1 -12.9 V2 12.9 VOUT 13.7}
 set cap_edge 16.1
 set feed_x [expr {$cap_edge - 1.6}]
 
-# The RF bus runs down the outer edge of the coupling caps' plates. It is kept
-# narrow because every um2 of it loads the RF pins and detunes the match.
-set rf_bus [expr {$cap_edge + 7.35}]
-
 # gate coupling caps: rows whose centre carries each feed
 set couplers {
-    nref  GNA GNB 5.48
-    prefp GPA GPB 6.12
+    nref  GNA GNB 6.32
+    prefp GPA GPB 7.07
 }
+
+# The RF bus runs down the outer edge of the coupling caps' plates. It is kept
+# narrow because every um2 of it loads the RF pins and detunes the match.
+set rf_bus [expr {$cap_edge + 0.73 + max([lindex $couplers 3], [lindex $couplers 7]) + 0.5}]
 
 # pump caps sit in their row, across their own spine, with the bottom plate
 # run out on m3 to the RF bus; the pump nodes carry no feed at all
 set pumps {
-    nrefp XUN XUP 3
-    pref  XDN XDP 3.16
+    nrefp XUN XUP 6 7.5
+    pref  XDN XDP 6 8.34
 }
 set pump_edge 3.2
 
 # rows that hold a pump cap are tall enough to keep the channels 1.34 um off it
-array set min_half {nrefp 2.4 pref 2.4}
+foreach {row left right w l} $pumps { set min_half($row) [expr {$l / 2.0 + 0.9}] }
+
+# hold caps are 10 um wide, so that they reach across the NREF and H spines
+set hold_l 10
 
 set pitch 0.7
 set dnw_half 11.0
@@ -263,8 +269,8 @@ foreach {row devices} $rows {
     set y [expr {$y + 0.4 + $count * $pitch}]
     dict set plan $row [list $centre $half $downy $upy]
 }
-set cap_row_y [expr {$y + 7.0}]
-set band [expr {$cap_row_y + 6.5}]
+set cap_row_y [expr {$y + $hold_l / 2.0 + 2.0}]
+set band [expr {$cap_row_y + $hold_l / 2.0 + 1.5}]
 puts "stage band height $band"
 
 proc net_of {n k} {
@@ -283,7 +289,7 @@ proc net_of {n k} {
 
 # one stage
 proc stage {k y0} {
-    global rows plan spine_x twin rail_x couplers pumps pump_edge rf_bus cap_edge feed_x pin dnw_half cap_row_y
+    global rows plan spine_x twin rail_x couplers pumps pump_edge rf_bus cap_edge feed_x pin dnw_half cap_row_y hold_l
     set tracks {}
     set spans {}
 
@@ -371,11 +377,11 @@ proc stage {k y0} {
     }
 
     # pump caps
-    foreach {row left right w} $pumps {
+    foreach {row left right w l} $pumps {
         set yc [expr {$y0 + [lindex [dict get $plan $row] 0]}]
         foreach n [list $left $right] side {-1 1} {
             set cx [expr {$side * ($pump_edge + $w / 2.0 + 0.73)}]
-            mim "XC[string range $n 1 end]$k" $w $cx $yc [expr {$side < 0}]
+            mim "XC[string range $n 1 end]$k" $w $cx $yc [expr {$side < 0}] $l
             rect m3 [expr {$side * ($pump_edge + $w + 1.5)}] [expr {$yc - 0.5}] [expr {$side * $rf_bus}] [expr {$yc + 0.5}]
             lappend tracks [list $n $yc $spine_x($n) cap]
         }
@@ -384,8 +390,8 @@ proc stage {k y0} {
     # hold caps above the rows, bottom-plate strips facing the axis:
     # CHU (NREF over L) left, CHD (H over PREF) right
     set cy [expr {$y0 + $cap_row_y}]
-    mim "XCHU$k" 10 -6.67 $cy 0
-    mim "XCHD$k" 10 6.67 $cy 1
+    mim "XCHU$k" 10 -6.67 $cy 0 $hold_l
+    mim "XCHD$k" 10 6.67 $cy 1 $hold_l
     foreach n {NREF L H PREF} { lappend tracks [list $n $cy $spine_x($n) cap] }
 
     # tracks: a net's stubs in one channel joined on m3, then to its spine and rail
