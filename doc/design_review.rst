@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
 worst corner. Each row gives the failing case, its severity, the fix now in the design and the
-bench or run that covers it. A second reading of the plan added the cold-start case at the end.
+bench or run that covers it. A second reading of the plan added the cold-start case (R2-1), and a
+review of the first whole circuit added R3-1 to R3-8.
 
 .. list-table::
    :header-rows: 1
@@ -102,10 +103,43 @@ bench or run that covers it. A second reading of the plan added the cold-start c
      - Serious
      - A 14-stage Dickson pump of native devices on the pins lifts VG from the mistuned swing.
        Near the switch threshold the partly closed switches retune the tank and the pins jump, so
-       VG reaches its clamp. ``main`` starts with VG at 0 V. From a cold VG the macro needs about
-       -10.5 dBm available at 433 MHz to retune, so ``sens433``, ``pce433`` and ``yield433`` start
-       with VG near its clamp, as in a macro that is already running.
+       VG reaches its clamp. From a cold VG the first cut needed about -10.5 dBm available at
+       433 MHz to retune, so every 433 MHz search (``main``, ``sens433``, ``pce433``, ``yield433``
+       and ``s11`` with BAND low) starts with VG at 1.4 V and every other bank node at 0 V, as in a
+       macro that is already running. ``sens915`` and ``s11`` with BAND open start with every bank
+       node at 0 V, and ``coldstart`` and ``clamp`` start with every node at 0 V.
      - ``coldstart`` (BAND low, every node at 0 V, -10 dBm available) at every corner, ``main``
+   * - R3-1
+     - Near the 1 V point at tt_27c the bank took 13.6 of 28.9 uW: about 26 points in the two
+       switches to GND and 21 in the VG pump and its clamp, so pce433 was 35.7%.
+     - Serious
+     - One floating switch between the drain nodes with small switches to GND, and a pump whose
+       lowest node pairs are shorted once the decode has settled. Probed runs give 19.6 / 19.9 /
+       20.5% of the delivered power in the bank at tt_27c / ss_0c / ff_70c (25% budget).
+     - ``pce433`` at every corner, the probed runs in ``doc/design_notes.md``
+   * - R3-2
+     - The floating switch's off capacitance eats the 915 MHz state's 0.55 pF a pin.
+     - Serious
+     - The switch is 480 um and the fixed trim went from 180 fF to about 9 fF a pin. The drawn
+       core and bias network add more fixed capacitance than the trim that is left, so the 915 MHz
+       state sits below its band with the extracted blocks.
+     - ``sens915``, ``s11``, ``coldstart`` (BAND open) on the extracted blocks
+   * - R3-3
+     - With the drain nodes at GND the off floating switch conducts on the negative half-cycle at
+       915 MHz and takes 2.85 uW at ss_0c.
+     - Serious
+     - A drain lift holds the drain nodes near 0.4 V with BAND open. Probed at 915 MHz, the bank
+       takes 10.3% (tt_27c) and 11.3% (ss_0c) of the delivered power, slightly over its 10%
+       budget.
+     - ``sens915``, the probed runs in ``doc/design_notes.md``
+   * - R3-4
+     - At ss_0c the bank retuned only 4 to 6 us after the RF started, so coldstart missed.
+     - Serious
+     - The switch gate now passes 0.5 V 2.08 us after the RF starts at ss_0c, -10 dBm available
+       (scratch run of the whole macro). The row still misses at ss_0c, because the core then
+       needs longer than the rest of the 10 us to charge the output. The lowest available power
+       for a cold start within 10 us was not searched.
+     - ``coldstart`` at every corner (pending at ss_0c)
    * - R3-5
      - PGOOD rose at 1.15 V at tt_27c and 1.28 V at ss_0c, so at the macro's 1 V point the system
        never starts. The rising threshold spread 0.34 V over the corners and the hysteresis added
@@ -117,9 +151,24 @@ bench or run that covers it. A second reading of the plan added the cold-start c
      - Rows ``pgood_rise``, ``pgood_fall`` and ``pgood_hysteresis`` at every corner,
        ``pgood_spread`` (30 samples at tt_27c), ``pgood_start``, and the same rows at the six
        crossings in ``signoff/kanrex_crossings.toml``
+   * - R3-6
+     - The review table said that ``main`` starts with VG at 0 V, while the searches start every
+       433 MHz run with VG near its clamp.
+     - Minor
+     - R2-1 now says which benches start with which bank nodes set.
+     - ``start_nodes`` in ``kanrex/search.py``
    * - R3-7
      - The plan named two powers for the mistuned swing at cold start.
      - Minor
      - 0.12 V a pin belongs to -10 dBm available, the ``coldstart`` row's power. The plan was
        corrected, and no circuit changed.
      - ``coldstart`` at -10 dBm available
+   * - R3-8
+     - The pce433 search failed at ss_0c instead of reporting, because its -10 dBm point never
+       settled.
+     - Minor
+     - The grid is placed around the measured peak (-14 and -15 dBm, then -13 or -16 dBm), points
+       near the limiter's knee get longer settling windows, and the delivered over available ratio
+       is no longer extrapolated past the held runs. A point that does not settle still fails the
+       bench.
+     - ``pce433`` printing a value at every corner
