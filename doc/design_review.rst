@@ -113,33 +113,35 @@ review of the first whole circuit added R3-1 to R3-8.
      - Near the 1 V point at tt_27c the bank took 13.6 of 28.9 uW: about 26 points in the two
        switches to GND and 21 in the VG pump and its clamp, so pce433 was 35.7%.
      - Serious
-     - One floating switch between the drain nodes with small switches to GND, and a pump whose
-       lowest node pairs are shorted once the decode has settled. Probed runs give 19.6 / 19.9 /
-       20.5% of the delivered power in the bank at tt_27c / ss_0c / ff_70c (25% budget).
-     - ``pce433`` at every corner, the probed runs in ``doc/design_notes.md``
+     - Open. A rebuilt bank (one floating switch between the drain nodes, small switches to GND,
+       a pump whose lowest node pairs are shorted once the decode has settled) took 19.6 / 19.9 /
+       20.5% of the delivered power at tt_27c / ss_0c / ff_70c in probed runs and met pce433 on
+       the schematic, but it regressed sens915 and could not be tuned at 915 MHz with the drawn
+       blocks, so the macro keeps the first-cut bank (``doc/design_notes.md``, attempt 3).
+     - ``pce433`` (pending), the probed runs in ``doc/design_notes.md``
    * - R3-2
      - The floating switch's off capacitance eats the 915 MHz state's 0.55 pF a pin.
      - Serious
-     - The switch is 480 um and the fixed trim went from 180 fF to about 9 fF a pin. The drawn
-       core and bias network add more fixed capacitance than the trim that is left, so the 915 MHz
-       state sits below its band with the extracted blocks.
+     - Open with R3-1. With 480 um the rebuilt bank's trim fell to about 9 fF a pin, less than the
+       drawn core and bias network add. The first-cut bank's trim was cut from 180 fF to 50 fF a
+       pin, which retunes its 915 MHz state with both blocks extracted.
      - ``sens915``, ``s11``, ``coldstart`` (BAND open) on the extracted blocks
    * - R3-3
      - With the drain nodes at GND the off floating switch conducts on the negative half-cycle at
        915 MHz and takes 2.85 uW at ss_0c.
      - Serious
-     - A drain lift holds the drain nodes near 0.4 V with BAND open. Probed at 915 MHz, the bank
-       takes 10.3% (tt_27c) and 11.3% (ss_0c) of the delivered power, slightly over its 10%
+     - Open with R3-1. The rebuilt bank's drain lift held the drain nodes near 0.4 V with BAND
+       open, and its probed share at 915 MHz was 10.3% (tt_27c) and 11.3% (ss_0c) against a 10%
        budget.
      - ``sens915``, the probed runs in ``doc/design_notes.md``
    * - R3-4
      - At ss_0c the bank retuned only 4 to 6 us after the RF started, so coldstart missed.
      - Serious
-     - The switch gate now passes 0.5 V 2.08 us after the RF starts at ss_0c, -10 dBm available
-       (scratch run of the whole macro). The row still misses at ss_0c, because the core then
-       needs longer than the rest of the 10 us to charge the output. The lowest available power
-       for a cold start within 10 us was not searched.
-     - ``coldstart`` at every corner (pending at ss_0c)
+     - Open. With the rebuilt bank the switch gate passed 0.5 V 2.08 us after the RF started at
+       ss_0c, -10 dBm available, but VOUT still reached only 0.67 V after 10 us, because the core's
+       bias nodes then climb at about 25 mV/us. The lowest available power for a cold start within
+       10 us was not searched.
+     - ``coldstart`` at every corner (pending)
    * - R3-5
      - PGOOD rose at 1.15 V at tt_27c and 1.28 V at ss_0c, so at the macro's 1 V point the system
        never starts. The rising threshold spread 0.34 V over the corners and the hysteresis added
@@ -167,7 +169,7 @@ review of the first whole circuit added R3-1 to R3-8.
      - The pce433 search failed at ss_0c instead of reporting, because its -10 dBm point never
        settled.
      - Minor
-     - The grid is placed around the measured peak (-14 and -15 dBm, then -13 or -16 dBm), points
+     - The grid is placed around the expected peak (-14 and -15 dBm, then -13 or -16 dBm), points
        near the limiter's knee get longer settling windows, and the delivered over available ratio
        is no longer extrapolated past the held runs. A point that does not settle still fails the
        bench.

@@ -111,7 +111,10 @@ voltage from one run to the next. A run counts only once it is settled: the drif
 consecutive windows projects the error still to come, which must stay under 2 mV at VOUT (20 mV for
 the s11 stretch row). Held runs only guide a search and are held to 0.5 uA of output current.
 Sensitivity is bracketed on held runs and refined by regula falsi, then confirmed free-running to
-within 0.5 dB. PCE is taken at three delivered powers (-14, -12 and -10 dBm) into 100 kOhm.
+within 0.5 dB. PCE is taken from free runs into 100 kOhm at -14 and -15 dBm delivered, then at
+-16 dBm if it still rose at -15 dBm or at -13 dBm if it did not, and the best point is the row's
+figure. The 433 MHz searches start with VG at 1.4 V and every other bank node at 0 V, as in a
+macro that is already running. The 915 MHz searches start with every bank node at 0 V.
 
 ## Use
 

@@ -165,14 +165,15 @@ pfet_01v8_lvt 0.42/1 keeper wins the race when BAND carries only the cell's own 
 0.45 to 0.5 ps, and 0.6 dB with 1.95 pF and 2.5 kOhm a pin needs Ron = 2.2 Ohm, which would raise
 the off capacitance above 0.15 pF. The loss is carried in the sensitivity figures.
 
-**The bank took 47% of the delivered power at the 1 V point.** The first bank had one switch from
-each bank capacitor to GND and a 14-stage pump that burned its surplus in the VG clamp. The bank
-now has one floating lvt switch (480 um) between the two drain nodes, which the differential
-current sees as Ron/2 a side, two 24 um switches from the drain nodes to GND for the common mode,
-and a drain lift that holds the drain nodes near 0.4 V with BAND open. Once the decode has settled,
-the lowest pump node pairs are shorted (`thr`), which leaves six stages at 433 MHz and four at
-915 MHz, so VG sits below the clamp's knee. Probed scratch runs of the whole macro with VOUT held
-at 1 V (trapezoidal, 40 points a period) give the bank's share of the delivered power:
+**The bank took 47% of the delivered power at the 1 V point.** The first-cut bank has one switch
+from each bank capacitor to GND and a 14-stage pump that burns its surplus in the VG clamp. A
+rebuilt bank was designed and measured on the schematic, and is not in the macro yet (see "Limits
+still missed" for why). It had one floating lvt switch (480 um) between the two drain nodes, which
+the differential current sees as Ron/2 a side, two 24 um switches from the drain nodes to GND for
+the common mode, and a drain lift that held the drain nodes near 0.4 V with BAND open. Once the
+decode had settled, the lowest pump node pairs were shorted, which left six stages at 433 MHz and
+four at 915 MHz, so VG sat below the clamp's knee. Probed scratch runs of the whole macro with VOUT
+held at 1 V (trapezoidal, 40 points a period) gave the rebuilt bank's share of the delivered power:
 
 | Band, corner | Switch | Pump, clamp and decode | Total | Budget |
 |---|---|---|---|---|
@@ -182,9 +183,9 @@ at 1 V (trapezoidal, 40 points a period) give the bank's share of the delivered 
 | 915 MHz, tt_27c | 4.6% | 5.1% | 10.3% | 10% |
 | 915 MHz, ss_0c | 6.1% | 4.5% | 11.3% | 10% |
 
-The 915 MHz share is slightly over its budget. About 0.5 uW of its pump figure is reactive current
+The 915 MHz share was slightly over its budget. About 0.5 uW of its pump figure is reactive current
 in the pair shorts and about 1 uW is the loss of the four-stage native pump itself. 915 MHz at
-ff_70c was not probed.
+ff_70c was not probed. The failures below were met while building it.
 
 **Shorting single pump nodes to GND left about 1.2 uW in the pump.** A bare six-stage pump with no
 clamp still drew 1.0 to 1.2 uW at 0.295 V a pin (tt_27c), because the native diodes themselves
@@ -203,12 +204,12 @@ won at ss_0c with 0.5 pF on the pad. In a scratch run of the whole macro at ss_0
 available, BAND grounded and every node from 0 V, `sw` passes 0.5 V at 2.08 us.
 
 **Stress reached 2.13 V on the throttle switches at 0 dBm.** The chain of shorted pairs sat below
-GND, so the gates of XTHR4 and XTHR5 saw 2.13 V (433 MHz) and 1.97 V (915 MHz) at ss_0c. XPIN8 and
-XPIN10 pin the top shorted pair to GND, and the stress row gives 1.836 V there.
+GND, so the gates of the upper throttle switches saw 2.13 V (433 MHz) and 1.97 V (915 MHz) at ss_0c.
+Pinning the top shorted pair to GND brought the stress row to 1.836 V there.
 
-**The main bench could not start from a cold VG.** At ss_0c the first held run delivered
--33.2 dBm, was judged settled because nothing had moved, and the next step left the search's
-range (+9.7 dBm available). The 433 MHz searches start with VG at 1.4 V.
+**The main bench could not start from a cold VG.** With the rebuilt bank at ss_0c, the first held
+run delivered -33.2 dBm, was judged settled because nothing had moved, and the next step left the
+search's range (+9.7 dBm available). The 433 MHz searches start with VG at 1.4 V.
 
 **The pce433 search failed at ss_0c with "inf still to come".** Extrapolating the delivered over
 available ratio past the two held runs asked for -15.09 dBm available for -14 dBm delivered, and
@@ -327,8 +328,30 @@ reference offsets collapsed (NREF1 at -12 mV, the PREF offsets 2 to 10 mV, again
 +330 mV on the schematic). The schematic had assumed 1 fF on each pump node and 2 fF on each gate
 net, where the drawn block has 9 to 10 fF and 14 to 15 fF. Scratch held runs at ss_0c put the loss
 in the pump nodes and the gate nets alike: 5 fF on each pump node alone turned +6.7 uA into
--2.3 uA, and three times the pump couplings still left -3.4 uA. The bias network was resized with
-those wire loads in its schematic, then drawn again.
+-2.3 uA, and three times the pump couplings still left -3.4 uA. The bias network was resized
+against those wire loads and drawn again (49.7 x 271.4 um): the pump couplings went from 18 and
+20 fF to 90 and 100 fF, each placed beside its pump devices, and the gate couplings from 60 and
+75 fF to 80 and 100 fF. Held scratch runs at ss_0c (1 V, -10.5 dBm available, wire loads of the
+first drawn block) led there:
+
+| Sizes | Macro output current beyond the load's 10 uA |
+|---|---|
+| first sizes, no wire loads | +4.5 uA |
+| first sizes, drawn wire loads | -10.1 uA |
+| pumps x2, gate couplings x1.33 | -10.0 uA |
+| pumps x3 (50 or 100 fF holds alike) | -7.9 to -8.6 uA after 4.5 us |
+| pumps x5 | -8.8 uA |
+| pumps x5, gate couplings x1.33 (taken) | -2.9 uA when settled |
+| pumps x5, gate couplings x1.5 | -3.2 uA |
+| taken sizes, bank capacitor retuned | +3.7 uA |
+
+The last row showed that what remained at ss_0c was the 433 MHz match: each RF pin now carries
+about 118 fF of the bias network's wiring (44 fF to GND), and the resized block adds about 44 fF a
+pin against its first drawn version. With both blocks extracted, the first-cut bank's trim was cut
+from 180 fF to 50 fF a pin to take that capacitance back, and `main` (signoff sim, both blocks
+extracted) gave 1.361 V at ss_0c and 1.245 V at ff_70c. The stronger pumps make the references grow more
+with power (NREF1 290 mV and PREF3 490 mV from their rails at -10 dBm delivered, tt_27c, against
+104 and 330 mV before), which costs efficiency at high power.
 
 ## Benches
 
@@ -359,6 +382,27 @@ the core barely conducts and the stage balance moves slowly. Held runs only guid
 are judged against 0.5 uA of output current, while every figure that a row judges comes from a
 free-running run held to 2 mV at VOUT.
 
+## Corner crossings
+
+The limiter's and the detector's shortest benches were run at the six crossings of the
+specification's ranges. The figures are from `signoff run signoff/kanrex_crossings.toml` in the
+CI run of this commit (schematic, since neither block is drawn):
+
+| Row | Limit | ss_70c | ff_0c | sf_27c | fs_27c | ss_0c, res and cap low | ff_70c, res and cap high |
+|---|---|---|---|---|---|---|---|
+| ilim (uA) | <= 0.2 | 0.057 | 0.073 | 207 | 0.026 | 0.024 | 0.139 |
+| clamp_loop (deg) | >= 45 | 97.3 | 99.9 | 99.7 | 94.7 | 98.1 | 98.8 |
+| pgood_start | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| pgood_rise (V) | <= 0.95 | 0.736 | 0.928 | 0.917 | 0.791 | 0.932 | 0.743 |
+| pgood_fall (V) | >= 0.6 | 0.630 | 0.863 | 0.846 | 0.715 | 0.852 | 0.674 |
+| pgood_hysteresis (V) | >= 0.05 | 0.106 | 0.065 | 0.071 | 0.076 | 0.081 | 0.069 |
+
+The limiter misses at sf_27c (see the Limiter section), and that case stays a row of
+`signoff/kanrex_crossings.toml` on the pending list. The resistor and capacitor corners move
+nothing here, because neither block has a resistor or a capacitor on its threshold path. The
+benches of the rectifier, the bias network and the bank (`main`, `coldstart`) were not run at the
+crossings: `make crossings` runs them, and it was not run for this commit.
+
 ## Limits still missed
 
 **pce433 (at least 40% at every corner).** Each attempt was measured in the whole macro at tt_27c
@@ -368,17 +412,35 @@ by the pce433 bench:
 |---|---|---|
 | 1 | rebuilt bias network (references on the source rails) | 30.3% at -12.1 dBm delivered |
 | 2 | gate-driven reference bleeds for high swing | 35.7% at -12 dBm (34.1% at -14 dBm) |
+| 3 | rebuilt bank (floating switch, drain lift, throttled pump), schematic core and bias network | 55.9% at -14 dBm (56.9% at ss_0c, 46.4% at ff_70c) |
 
 A probed run before attempt 2 (tt_27c, -13 dBm available, VOUT held at 1 V) put 13.6 uW of 28.9 uW
 into the bank and 15.4 uW into the rectifier, which turned it into 10.5 uW. The bank was sized
 against a 2.5 kOhm core stand-in, while the real core presents about 5 kOhm a pin near 1 V, so the
 switches' share of the loss is about twice the budget. Switches of 360 and 480 um with the trim
 reduced to keep the 915 MHz state were tried in one 5 us held run each. The runs had not settled
-and gave no clear gain, so the 240 um switches stay. A third attempt needs settled runs of a wider
-switch with a retuned trim.
+and gave no clear gain, so the 240 um switches stay.
+
+Attempt 3 meets the row at all three corners on the schematic, and `main` gave 1.637 / 1.624 /
+1.266 V, but it is not in the macro yet, for two reasons found in the same runs. At tt_27c its
+sens915 search never settled (the free run was still 2.65 mV from settled after five
+continuations), because the throttled four-stage pump leaves VG unloaded and VG creeps (1.131 to
+1.145 V from run to run), and the drain lift follows it and slowly retunes the tank. With the drawn
+core and bias network extracted, the 915 MHz state had no trim left to give up (about 9 fF a pin),
+and a held sens915 run at tt_27c delivered -11.6 dBm from -5 dBm available, a loss of 6.6 dB from
+available to delivered power against 2.8 dB with the first-cut bank and its trim resized (-13.8 dBm
+from -11 dBm). A trial with a 300 um floating switch and a native load on VG still lost 6.4 dB
+(-17.4 dBm from -11 dBm), and it was stopped before its search ended.
+The next attempt needs less fixed capacitance at 915 MHz (fewer shorted pump couplings on the pins,
+or a narrower floating switch with a lower-loss gate drive) and a VG that settles with the pump
+throttled.
 
 **coldstart at ss_0c (at least 1 V 10 us after RF starts).** With the first core the macro reached
 0.36 V at ss_0c (433 MHz), with the stage rails unbalanced after the bank retuned at about 4 us. The
 rebuilt bias network gives 0.74 V (433 MHz) and 0.88 V (915 MHz) at ss_0c, and 1.10 V and 1.30 V or
 more at tt_27c and ff_70c. At ss_0c the bank retunes only 4 to 6 us after the RF starts, which leaves
-the core too little time to charge 20 pF through the 100 kOhm load.
+the core too little time to charge 20 pF through the 100 kOhm load. With the rebuilt bank (attempt
+3 above, schematic), the switch gate passes 0.5 V 2.08 us after the RF starts, but VOUT is still
+0.668 V (433 MHz) and 0.843 V (915 MHz) at ss_0c after 10 us. A 25 us scratch run shows why: once
+the bank has retuned, the core's bias nodes (`gpa3`, `gna3`) climb with VOUT at about 25 mV/us, so
+VOUT reaches 1 V only after about 22 us. The limit is in the core's start-up, not in the bank.
