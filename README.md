@@ -35,66 +35,75 @@ tells the system that VOUT is up. The macro has no supply pin.
 
 ## Results
 
-Every figure below is from the schematic (transistors, MIM capacitors, estimated wire loads), made
-by the CI run of `signoff run signoff/kanrex.toml` on commit 812cc4e (verdict SIGNOFF OPEN).
-Each cell is the worst value at that corner, over both bands where a row has them and over all 30
-mismatch samples for yield433. The table was printed by
-`python3 doc/results_table.py` from that run's `spec/values.csv`. Nothing is drawn or extracted
-yet, so no figure here is from a layout, and the Verilog-A model does not exist yet.
+Every figure below comes from the CI run of `make test` on commit c0467b7, on a clean clone with an
+empty HOME (`signoff run signoff/kanrex.toml`, verdict SIGNOFF FAIL because sens433 gave no value at
+ss_0c, which is now on the pending list). The rectifier core and the bias network are drawn and
+**extracted** (capacitance only), while the bank, the limiter and the detector are schematic
+with estimated wire loads. Each cell is the worst value at that corner, over both bands where a row
+has them and over all 30 mismatch samples for yield433. The table was printed by
+`python3 doc/results_table.py` from that run's `spec/values.csv`, and the Verilog-A model does not
+exist yet.
 
 | Row | Limit | tt_27c | ss_0c | ff_70c |
 |---|---|---|---|---|
-| main_tt | >= 1 V | 1.348 |  |  |
-| main | >= 1 V | 1.348 | 1.339 | 1.28 |
-| sens433 | <= -13 dBm | -14.86 | -14.67 | -14.62 |
-| sens915 | <= -11 dBm | -15.86 | -16.09 | -15.07 |
-| pce433 | >= 40 % |  |  |  |
-| yield433 | >= 1 V |  | 1.488 |  |
-| clamp | <= 1.95 V | 1.701 | 1.833 | 1.485 |
+| main_tt | >= 1 V | 1.364 |  |  |
+| main | >= 1 V | 1.364 | 1.361 | 1.245 |
+| sens433 | <= -13 dBm | -15.08 | no value | -14.77 |
+| sens915 | <= -11 dBm | -16.11 | -16.27 | -15.3 |
+| pce433 | >= 40 % | 37.12 | 36.88 | 31.63 |
+| yield433 | >= 1 V |  | 1.504 |  |
+| clamp | <= 1.95 V | 1.688 | 1.825 | 1.476 |
 | ilim | <= 0.2 uA | 0.06021 | 0.0245 | 0.1394 |
-| iq | <= 0.5 uA | 0.1569 |  |  |
+| iq | <= 0.5 uA | 0.207 |  |  |
 | clamp_loop | >= 45 deg | 98.58 | 96.89 | 100.2 |
-| coldstart | >= 1 V | 1.103 | 0.737 | 1.296 |
+| coldstart | >= 1 V | 1.018 | 0.7284 | 1.146 |
 | pgood_start | >= 1 | 1 | 1 | 1 |
 | model_span | >= 8 dB |  |  |  |
 | model_agree | <= 1 dB |  |  |  |
-| s11 | <= -10 dB (stretch) | -8.082 | -4.586 | -5.874 |
-| pce60 | >= 60 % (stretch) | 35.7 |  |  |
-| stress | <= 1.95 V | 1.79 | 1.833 | 1.652 |
+| s11 | <= -10 dB (stretch) | -7.60 (433 MHz) | -4.23 | -6.04 |
+| pce60 | >= 60 % (stretch) | 37.12 |  |  |
+| stress | <= 1.95 V | 1.781 | 1.825 | 1.635 |
+| pgood_rise | <= 0.95 V | 0.8559 | 0.9323 | 0.743 |
+| pgood_fall | >= 0.6 V | 0.7762 | 0.8516 | 0.674 |
+| pgood_hysteresis | >= 0.05 V | 0.07964 | 0.08072 | 0.06898 |
+| pgood_spread | <= 0.02 V | 0.00165 (30 samples) |  |  |
 
-The pce433 row prints no cell because its search did not settle at ss_0c within its allowed runs.
-In the same run it measured 35.7% at tt_27c (the pce60 cell) and 31.6% at ff_70c. At ss_0c it
-reached 36.7% at -12 dBm before the -10 dBm point failed to settle.
+The sens433 cells at tt_27c and ff_70c are from the bench's own output in the same run, because
+signoff prints no row value when one corner gives none. At ss_0c the confirming free run ended at
+0.9996 V with -14.85 dBm delivered, but it was judged unsettled (2.9 mV still to come against
+2 mV) after its continuations, so the bench failed. s11 gave no value at 915 MHz at tt_27c (its
+run did not settle), and the s11 cells are the worst of the values printed. The run took about
+68 minutes on this 8-core machine, over the 45-minute aim, most of it in yield433 and the 915 MHz
+runs.
 
 The rows still missed, and the parts not built yet, are in `signoff/pending`:
 
-- pce433: the peak is 35.7% at tt_27c, against 40%. Near the 1 V point the bank's switches take
-  about 47% of the delivered power (a probed run at tt_27c, -13 dBm available, VOUT held at 1 V,
-  made before the last change to the bias network: 13.6 of 28.9 uW into the bank, 15.4 uW into
-  the rectifier).
-- coldstart at ss_0c: VOUT is 0.74 V (433 MHz) and 0.88 V (915 MHz) 10 us after the RF starts. The
-  bank retunes only after 4 to 6 us at that corner. At tt_27c and ff_70c both bands pass.
-- the Verilog-A model and its two rows, the layouts of the rectifier and the bias network, the
-  layout fault, the circuit fault that must move a model figure, and the datasheet.
+- sens433 at ss_0c, as above. It was met on the schematic before the blocks were drawn (-14.67 dBm).
+- pce433: 37.1 / 36.9 / 31.6% against 40%, with the first-cut bank. A rebuilt bank met it on the
+  schematic (55.9 / 56.9 / 46.4%), but it is not in the macro yet (`doc/design_notes.md`).
+- coldstart at ss_0c: 0.73 V (433 MHz) and 0.81 V (915 MHz) after 10 us.
+- the limiter at sf_27c in `signoff/kanrex_crossings.toml`: 207 uA at 1.3 V.
+- the Verilog-A model and its two rows, the circuit fault that must move a model figure, and the
+  datasheet.
 
-Not run yet: the corner crossings outside CI (slow and cold, fast and hot, resistor and capacitor
-corners against transistor corners), any extracted netlist, and the per-block mismatch of the bank,
-limiter and detector on their own (the 30-sample run covers the whole macro at ss_0c only).
+Not run: `make crossings` (main and coldstart at the six crossings), per-block mismatch of the bank
+and the limiter, and the search for the lowest available power from which the macro starts cold
+within 10 us.
 
 Other points a user should know:
 
 | Item | Value | Source |
 |---|---|---|
-| PGOOD rising / falling, tt_27c | 1.15 / 0.99 V | pgood bench, same CI run |
-| PGOOD rising / falling, ss_0c | 1.28 / 1.12 V | pgood bench, same CI run |
-| PGOOD rising / falling, ff_70c | 0.94 / 0.76 V | pgood bench, same CI run |
-| Retune from a cold VG at 433 MHz, held VOUT of 1 V | within 3 us at -10.5 dBm available at tt_27c, not within 3 us at ss_0c, not at -13 dBm at tt_27c | held runs of the main and sens433 benches |
+| PGOOD rising / falling, tt_27c | 0.856 / 0.776 V | pgood bench, same CI run |
+| PGOOD rising / falling, ss_0c | 0.932 / 0.852 V | pgood bench, same CI run |
+| PGOOD rising / falling, ff_70c | 0.743 / 0.674 V | pgood bench, same CI run |
+| PGOOD rising threshold, 30 mismatch samples, tt_27c | sigma 1.6 mV | pgood_spread row, same CI run |
+| PGOOD thresholds at the six crossings | rising 0.736 to 0.932 V, falling 0.630 to 0.863 V | `signoff/kanrex_crossings.toml`, same CI run |
+| Rectifier core, drawn | 5651 um2, SIGNOFF PASS in `signoff/kanrex_rect.toml` | same CI run |
+| Bias network, drawn | 13486 um2, SIGNOFF PASS in `signoff/kanrex_vbias.toml` | same CI run |
 | BAND pin capacitance in the benches | 0.5 pF | `benches/fixture.inc` |
 
-The sensitivity, PCE and mismatch benches start with VG near its clamp, as in a macro that is
-already running. From a cold VG, BAND grounded and -10 dBm available, the bank retunes about 2 us
-(tt_27c) to 4 us (ss_0c) after the RF starts. A single run of the main bench from a cold VG at
-tt_27c gave 1.285 V at -13 dBm delivered.
+The layouts are pictured in `doc/plots/`, made by `make plots` from the built GDS.
 
 ## How the benches measure
 

@@ -168,7 +168,7 @@ the off capacitance above 0.15 pF. The loss is carried in the sensitivity figure
 **The bank took 47% of the delivered power at the 1 V point.** The first-cut bank has one switch
 from each bank capacitor to GND and a 14-stage pump that burns its surplus in the VG clamp. A
 rebuilt bank was designed and measured on the schematic, and is not in the macro yet (see "Limits
-still missed" for why). It had one floating lvt switch (480 um) between the two drain nodes, which
+still missed" for why). Its netlist and search changes are in commit 3704e60. It had one floating lvt switch (480 um) between the two drain nodes, which
 the differential current sees as Ron/2 a side, two 24 um switches from the drain nodes to GND for
 the common mode, and a drain lift that held the drain nodes near 0.4 V with BAND open. Once the
 decode had settled, the lowest pump node pairs were shorted, which left six stages at 433 MHz and
@@ -386,7 +386,7 @@ free-running run held to 2 mV at VOUT.
 
 The limiter's and the detector's shortest benches were run at the six crossings of the
 specification's ranges. The figures are from `signoff run signoff/kanrex_crossings.toml` in the
-CI run of this commit (schematic, since neither block is drawn):
+CI run of commit c0467b7 (schematic, since neither block is drawn):
 
 | Row | Limit | ss_70c | ff_0c | sf_27c | fs_27c | ss_0c, res and cap low | ff_70c, res and cap high |
 |---|---|---|---|---|---|---|---|
