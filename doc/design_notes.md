@@ -444,3 +444,12 @@ the core too little time to charge 20 pF through the 100 kOhm load. With the reb
 0.668 V (433 MHz) and 0.843 V (915 MHz) at ss_0c after 10 us. A 25 us scratch run shows why: once
 the bank has retuned, the core's bias nodes (`gpa3`, `gna3`) climb with VOUT at about 25 mV/us, so
 VOUT reaches 1 V only after about 22 us. The limit is in the core's start-up, not in the bank.
+
+**sens433 at ss_0c gave no value with both blocks extracted.** In the CI run of c0467b7 the
+confirming free run ended at 0.9996 V with -14.85 dBm delivered in two consecutive continuations,
+but the settling judge still projected 2.9 mV to come against its 2 mV tolerance, so the search
+failed. The schematic gave -14.67 dBm there before the blocks were drawn, and the extracted macro
+gives -15.08 dBm at tt_27c and -14.77 dBm at ff_70c in the same run. The drift that the judge sees
+is slow and nearly constant, the signature of a bias node still settling. The stronger pumps of the
+resized bias network are the first suspect, and the row stays on the pending list until it is found.
+
