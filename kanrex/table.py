@@ -34,7 +34,7 @@ def pending_rows(path=ROOT / "signoff" / "pending"):
 
 
 def read_table(path):
-    """signoff's table.md as {first column: (worst, where, status)}."""
+    """signoff's table.md as {first column: {column header: cell}}."""
     lines = Path(path).read_text().splitlines()
     if len(lines) < 2 or not lines[0].startswith("| Row |"):
         raise SystemExit(f"{path} is not a signoff table")
@@ -59,6 +59,23 @@ def read_values(path):
     return values, corners
 
 
+def limit_text(row):
+    """A row's bound as the tables print it, e.g. '>= 1 V (stretch)'."""
+    sense = "min" if "min" in row else "max"
+    limit = f"{'>=' if sense == 'min' else '<='} {row[sense]:g} {row.get('unit', '')}".strip()
+    return limit + " (stretch)" if row.get("stretch") else limit
+
+
+def corner_cells(values, row, corners):
+    """The row's worst value at each corner, blank where it has none."""
+    sense = "min" if "min" in row else "max"
+    cells = []
+    for corner in corners:
+        found = values.get((row["name"], corner))
+        cells.append(f"{worst(found, sense):.4g}" if found else "")
+    return cells
+
+
 def main(folder):
     table = read_table(Path(folder) / "table.md")
     values, corners = read_values(Path(folder) / "values.csv")
@@ -67,7 +84,6 @@ def main(folder):
     print("| Row | Limit | " + " | ".join(corners) + " | Status |")
     print("|---|---|" + "---|" * len(corners) + "---|")
     for row in rows():
-        sense = "min" if "min" in row else "max"
         entry = table.get(row.get("about", row["name"])) or table.get(row["name"])
         if entry is None:
             status = "not run here"
@@ -77,14 +93,8 @@ def main(folder):
                 failed.append(row["name"])
         if row["name"] in pending and not status.startswith("met"):
             status += ", pending"
-        cells = []
-        for corner in corners:
-            found = values.get((row["name"], corner))
-            cells.append(f"{worst(found, sense):.4g}" if found else "")
-        limit = f"{'>=' if sense == 'min' else '<='} {row[sense]:g} {row.get('unit', '')}".strip()
-        if row.get("stretch"):
-            limit += " (stretch)"
-        print(f"| {row['name']} | {limit} | " + " | ".join(cells) + f" | {status} |")
+        cells = corner_cells(values, row, corners)
+        print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
     if failed:
         print(f"simulation failed for: {', '.join(failed)}", file=sys.stderr)
         sys.exit(1)
