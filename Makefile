@@ -10,7 +10,7 @@ LAYOUTS := $(wildcard layout/kanrex_*.tcl)
 CONFIGS := $(filter-out signoff/kanrex.limits.toml,$(wildcard signoff/kanrex*.toml))
 CROSSINGS := ss_70c,ff_0c,sf_27c,fs_27c,ss_0c_low,ff_70c_high
 
-.PHONY: all table layout plots test pytest signoff crossings clean
+.PHONY: all table layout plots test pytest signoff crossings coldstart-power clean
 
 all: table
 
@@ -48,11 +48,25 @@ signoff: layout
 
 test: pytest signoff
 
-# the shortest benches at the corner crossings, outside CI
+# the shortest benches at the corner crossings, outside CI: the macro, then each drawn block alone
 crossings: layout
 	signoff sim sweeps/crossings.toml ilim loop iq pgood main coldstart --corner $(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out build/crossings || [ $$? -eq 1 ]
 	$(PYTHON) -m kanrex.table build/crossings/spec
+	signoff sim sweeps/rect_crossings.toml rect_leak --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/crossings_rect || [ $$? -eq 1 ]
+	cat build/crossings_rect/spec/table.md
+	signoff sim sweeps/vbias_crossings.toml vbias_offset --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/crossings_vbias || [ $$? -eq 1 ]
+	cat build/crossings_vbias/spec/table.md
+
+# lowest available power at 433 MHz from which a cold macro reaches 1 V in 10 us, outside CI
+COLD_POWERS := -12,-11.5,-11,-10.5,-10,-9.5,-9,-8.5,-8,-7.5
+coldstart-power: layout
+	signoff sim $(CONFIG) coldstart --corner tt_27c,ss_0c,ff_70c --samples 0 --at band=0 \
+		--at gap_run=0 --at pav_dbm=$(COLD_POWERS) -j $(JOBS) --out build/coldstart_power \
+		|| [ $$? -eq 1 ]
+	$(PYTHON) -m kanrex.coldpower build/coldstart_power/spec
 
 clean:
 	rm -rf build

@@ -13,7 +13,13 @@ from .measure.raw import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = {0: 433e6, 1: 915e6}
-POINTS_PER_PERIOD = 40
+# Trapezoidal integration at 30 points a period. Gear integration damps the tank: the same held
+# run at tt_27c (1 V, -10.5 dBm available) gave 16.09 uA with gear at 40 points, 16.76 at 60 and
+# 16.94 at 80, and 16.92 uA with trapezoidal integration at 30 points and 16.96 at 40. At
+# 915 MHz a held run (1 V, -10.5 dBm available) read 12.22 uA at 30 points against 12.63 at 60,
+# so the 915 MHz rows read about 3% of output current low. The KLU solver gave the 433 MHz run
+# to the last printed digit, 12% faster.
+POINTS_PER_PERIOD = 30
 MEASURED_PERIODS = 20
 VOUT_TOLERANCE = 2e-3
 HOLD_TOLERANCE = 100e-9
@@ -114,7 +120,7 @@ class Bench:
         if hold is not None:
             saved += " i(vhold)"
         lines += [
-            ".options num_threads=1 reltol=1e-3 method=gear",
+            ".options num_threads=1 reltol=1e-3 method=trap klu",
             f".tran {step:.4g} {duration:.4g} {duration - stored:.4g} {step:.4g}",
             ".control",
             "set filetype=binary",

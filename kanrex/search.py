@@ -16,6 +16,7 @@ FIRST_DURATION = 3.0e-6
 NEXT_DURATION = 1.5e-6
 CONFIRM_DURATION = 2.5e-6
 CONTINUATIONS = 5
+LONGEST_CONTINUATION = 8e-6
 GUIDE_TOLERANCE = 0.5e-6
 REFINEMENTS = 3
 REFINED = 0.1
@@ -63,6 +64,11 @@ def settled_run(bench, band, pav_dbm, duration, hold=None, nodes=None, window=No
             return result
         result = bench.run(band, pav_dbm, next_duration, hold=hold, nodes=result.nodes,
                            window=window, **extra)
+        if hold is None:
+            # A continuation restarts the RF from rest, which dips VOUT by about 2 mV at ss_0c;
+            # the next one runs twice as long (up to LONGEST_CONTINUATION), so that its windows
+            # sit past the dip's recovery.
+            next_duration = min(2 * next_duration, LONGEST_CONTINUATION)
     if not result.settled:
         raise RunError(f"{result.name} has not settled: {result.remaining:.3g} still to come")
     return result
@@ -144,10 +150,11 @@ def operating_point(bench, band, target_pin_dbm=None, pav_dbm=None, vout_guess=1
     return confirm
 
 
-def at_delivered(bench, band, target_pin_dbm, nodes=None, ratio_guess_db=RATIO_GUESS_DB):
+def at_delivered(bench, band, target_pin_dbm, nodes=None, ratio_guess_db=RATIO_GUESS_DB,
+                 vout_guess=1.0):
     """VOUT at a delivered power, corrected as sqrt(P) for the last small offset."""
-    confirm = operating_point(bench, band, target_pin_dbm=target_pin_dbm, nodes=nodes,
-                              ratio_guess_db=ratio_guess_db)
+    confirm = operating_point(bench, band, target_pin_dbm=target_pin_dbm, vout_guess=vout_guess,
+                              nodes=nodes, ratio_guess_db=ratio_guess_db)
     final = confirm.vout + confirm.remaining
     corrected = final * 10 ** ((target_pin_dbm - confirm.pin_dbm) / 20)
     return confirm, corrected
@@ -161,9 +168,19 @@ def main_bench():
     figure("pav_dbm", confirm.pav_dbm)
 
 
+# At -12 dBm delivered the samples end near 1.55 V, by the limiter's knee, where a held run at
+# ss_0c delivered -12.75 dBm from -9.5 dBm available. Starting the held runs there, and not at
+# 1.0 V with the general guess, saves one held run of each sample. The confirming run still
+# often lands 0.2 dB off its delivered power and is repeated, because the ratio moves with the
+# available power near the knee.
+YIELD_VOUT_GUESS = 1.55
+YIELD_RATIO_GUESS_DB = -3.2
+
+
 def yield_bench():
     bench = Bench("yield433")
-    confirm, vout = at_delivered(bench, 0, -12.0)
+    confirm, vout = at_delivered(bench, 0, -12.0, vout_guess=YIELD_VOUT_GUESS,
+                                 ratio_guess_db=YIELD_RATIO_GUESS_DB)
     figure("vout_v", vout)
     figure("pin_dbm", confirm.pin_dbm)
 

@@ -132,6 +132,7 @@ make              # builds the layouts, runs every bench at tt_27c on all cores,
 make layout       # draws kanrex_rect and kanrex_vbias in Magic into build/layout/
 make plots        # the layout pictures in doc/plots/ (needs the klayout Python module)
 make crossings    # the shortest benches at the six corner crossings, outside CI
+make coldstart-power  # lowest available power for a cold start within 10 us at 433 MHz, outside CI
 make test         # the Python tests, then signoff run on every configuration in signoff/
 ```
 
@@ -165,6 +166,6 @@ CI (`.ci/run`) installs what is missing and calls `make test`.
 | `kanrex/measure/` | raw-file reader, delivered power, PCE, S11, settling and PGOOD judges |
 | `kanrex/` | the command benches (searches, loop gain) and post scripts |
 | `signoff/` | configurations, locked limits, crossing corners, pending list |
-| `sweeps/` | the configuration of `make crossings` |
+| `sweeps/` | the configurations of `make crossings` (the macro, the drawn blocks alone) |
 | `tests/` | known-answer tests, their cases, planted faults |
 | `doc/` | design notes, the design-review table, layout pictures |

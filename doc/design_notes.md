@@ -382,6 +382,49 @@ the core barely conducts and the stage balance moves slowly. Held runs only guid
 are judged against 0.5 uA of output current, while every figure that a row judges comes from a
 free-running run held to 2 mV at VOUT.
 
+**A continuation restarted the RF from rest.** With both drawn blocks extracted, sens433 at ss_0c
+gave no value in the CI run of c0467b7: its confirming free run ended at 0.9996 V in two
+consecutive 2 us continuations, but the judge projected 2.9 mV still to come against 2 mV. A
+continuation starts from each node's mean over the last period, so the tank, the pump couplings and
+the stage nodes start from rest and the RF builds up again. Rerun for 4 us from the same start
+nodes, the last continuation dipped from 0.99956 V to 0.9974 V and recovered with a time constant
+of about 1.4 us, up to 1.0006 V at 4 us. Every 2 us continuation therefore judged the same
+recovery. Each free-running continuation now runs twice as long as the one before, up to 8 us.
+In `signoff sim signoff/kanrex.toml sens433 --corner ss_0c` (extracted blocks) the second
+continuation, 4 us long, settled at 1.0005 V (0.8 mV to come), and the row gave -14.86 dBm.
+
+**Gear integration read the tank low.** The benches integrated with gear at 25 (coldstart), 30
+(clamp) or 40 points a period (the searches). The same held run at tt_27c (VOUT held at 1 V,
+-10.5 dBm available, extracted blocks) drove 16.09 uA into VOUT with gear at 40 points, 16.76 uA at
+60 and 16.94 uA at 80, while trapezoidal integration gave 16.92 uA at 30 points and 16.96 uA at 40.
+Gear's numerical damping acts as loss in every reactance of the tank. A held run at 915 MHz read
+12.22 uA with trapezoidal integration at 30 points, 12.43 uA with gear at 80 and 12.63 uA with
+trapezoidal at 60, so the 915 MHz rows still read about 3% of output current low. Every RF bench
+now integrates trapezoidally at 30 points a period (25 for coldstart), with the KLU solver, which
+gave the 433 MHz run to the last printed digit 12% faster. Single runs at the new setting
+(extracted blocks): coldstart at tt_27c, 433 MHz read 1.170 V, against a row worst of 1.018 V at
+tt_27c in the CI run of c0467b7, and at ss_0c it went from 0.728 to 0.790 V (433 MHz) and from 0.81
+to 0.865 V (915 MHz); main at tt_27c went from 1.364 V to 1.375 V;
+pce433 at ss_0c from 36.9% to 37.7%. Clamp at ss_0c, 433 MHz, read 1.8175 V with 1.8225 V of
+device stress.
+
+**The clamp run at 915 MHz ended inside its settling windows.** With the new integration, clamp at
+ss_0c, 915 MHz, gave no value: VOUT peaks at 1.81 V near 7 us as the limiter turns on, and has
+settled at 1.714 V by 10 us (a 16 us scratch run), but the stress post judges 2 us windows at 6, 8
+and 10 us, read the overshoot as a ring and projected 2.33 mV still to come. The clamp run is now
+12 us long, which puts the overshoot before the first window.
+
+**CI took 68 minutes.** In the CI run of c0467b7 the bench runs of `signoff/kanrex.toml` added up
+to about 29,200 core-seconds on 8 cores: 39% yield433 (30 samples of four or five runs each), 13%
+coldstart, 10% each s11, pce433 and clamp. Eight runs at once also ran each about 1.8 times slower
+than one alone. Besides the integration change, which takes 25% fewer time points than gear at 40,
+and the KLU solver: the RF-gap run beside coldstart is made at 433 MHz only, because from rest the
+bank already sits in its 915 MHz state and only the 433 MHz state must retune after a gap (DR2 in
+`doc/design_review.rst`); and yield433 starts its held runs at 1.55 V, near where the samples end,
+which saves one held run a sample. Its confirming run still lands about 0.2 dB off its delivered
+power in most samples and is repeated, because near the knee the delivered over available ratio
+moves with the available power as much as with VOUT.
+
 ## Corner crossings
 
 The limiter's and the detector's shortest benches were run at the six crossings of the
@@ -444,12 +487,3 @@ the core too little time to charge 20 pF through the 100 kOhm load. With the reb
 0.668 V (433 MHz) and 0.843 V (915 MHz) at ss_0c after 10 us. A 25 us scratch run shows why: once
 the bank has retuned, the core's bias nodes (`gpa3`, `gna3`) climb with VOUT at about 25 mV/us, so
 VOUT reaches 1 V only after about 22 us. The limit is in the core's start-up, not in the bank.
-
-**sens433 at ss_0c gave no value with both blocks extracted.** In the CI run of c0467b7 the
-confirming free run ended at 0.9996 V with -14.85 dBm delivered in two consecutive continuations,
-but the settling judge still projected 2.9 mV to come against its 2 mV tolerance, so the search
-failed. The schematic gave -14.67 dBm there before the blocks were drawn, and the extracted macro
-gives -15.08 dBm at tt_27c and -14.77 dBm at ff_70c in the same run. The drift that the judge sees
-is slow and nearly constant, the signature of a bias node still settling. The stronger pumps of the
-resized bias network are the first suspect, and the row stays on the pending list until it is found.
-
