@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
 worst corner. Each row gives the failing case, its severity, the fix now in the design and the
 bench or run that covers it. A second reading of the plan added the cold-start case (R2-1), and a
-review of the first whole circuit added R3-1 to R3-8.
+review of the first whole circuit added R3-1 to R3-8, and the runs of the macro with its drawn
+blocks extracted added R4-1 to R4-4.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +175,33 @@ review of the first whole circuit added R3-1 to R3-8.
        is no longer extrapolated past the held runs. A point that does not settle still fails the
        bench.
      - ``pce433`` printing a value at every corner
+   * - R4-1
+     - A free-running continuation starts from each node's mean over the last period, so the RF
+       builds up again from rest and VOUT dips by about 2 mV at ss_0c. Every 2 us continuation of
+       sens433 at ss_0c judged the same recovery, and the row gave no value.
+     - Serious
+     - Each free-running continuation runs twice as long as the one before, up to 8 us.
+     - ``sens433`` at ss_0c; the rerun of the last continuation in ``doc/design_notes.md``
+   * - R4-2
+     - Gear integration damped the tank: at 40 points a period a held run at tt_27c drove 5%
+       less current into VOUT than the converged value, and coldstart at 25 points read lower
+       still (at tt_27c, 433 MHz, 1.170 V with trapezoidal integration, where the CI run of c0467b7
+       had a row worst of 1.018 V).
+     - Serious
+     - Every RF bench integrates trapezoidally at 30 points a period (coldstart 25). At 915 MHz a
+       held run still reads about 3% of output current low against 60 points.
+     - The convergence runs in ``doc/design_notes.md`` and the comment in ``kanrex/deck.py``
+   * - R4-3
+     - With the more exact integration, clamp at ss_0c and 915 MHz overshot to 1.81 V near 7 us and
+       settled by 10 us, but the post's 2 us windows at 6, 8 and 10 us read the overshoot as a ring
+       and the row gave no value.
+     - Minor
+     - The clamp run is 12 us long.
+     - ``clamp`` and ``stress`` at every corner and band
+   * - R4-4
+     - With trapezoidal integration the current of the ideal source that holds VOUT rang from step
+       to step (20 to 40 uA peak), so held runs at ff_0c and fs_27c never settled and main gave no
+       value there.
+     - Serious
+     - The held source drives VOUT through 10 Ohm, and each run reports the VOUT it measured.
+     - ``main`` at the six crossings (``make crossings``), every search bench at every corner

@@ -23,6 +23,7 @@ POINTS_PER_PERIOD = 30
 MEASURED_PERIODS = 20
 VOUT_TOLERANCE = 2e-3
 HOLD_TOLERANCE = 100e-9
+HOLD_SERIES_OHM = 10
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
@@ -113,7 +114,12 @@ class Bench:
             f".include {ROOT / 'benches' / 'fixture.inc'}",
         ]
         if hold is not None:
-            lines.append(f"Vhold vout 0 {hold:.6g}")
+            # Trapezoidal integration leaves an undamped step-to-step ring in the current of an
+            # ideal source that drives a capacitor, and held runs judge that current. 10 Ohm in
+            # series damps it within a few steps and moves VOUT by 10 Ohm times the current
+            # (under 0.5 mV); the run reports the VOUT it measured.
+            lines.append(f"Vhold holdsrc 0 {hold:.6g}")
+            lines.append(f"Rhold holdsrc vout {HOLD_SERIES_OHM:g}")
         if nodes:
             lines.append(_ic_lines(nodes))
         saved = "v(rfp) v(rfn) i(vprobep) i(vproben) v(portp) v(portn) v(vout)"

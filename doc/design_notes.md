@@ -408,6 +408,19 @@ to 0.865 V (915 MHz); main at tt_27c went from 1.364 V to 1.375 V;
 pce433 at ss_0c from 36.9% to 37.7%. Clamp at ss_0c, 433 MHz, read 1.8175 V with 1.8225 V of
 device stress.
 
+**Trapezoidal integration rang in the held source's current.** Run with the new integration at
+the crossings, main's second held run at ff_0c and fs_27c never settled: in all five continuations
+the drift between windows grew instead of shrinking, so the judge projected no end to it, while
+the held current changed by only 0.03 uA from run to run. Held runs
+judge the current of the ideal source that holds VOUT, and that source drives every capacitor on
+VOUT directly. The trapezoidal rule leaves any start-up mismatch of a capacitor's current as an
+undamped step-to-step alternation, here 20 to 40 uA peak, and the one-period means at the ends of
+the judge's windows caught different parts of it (the last mean was 0.12 uA off at ff_0c). The
+held source now drives VOUT through 10 Ohm, which damps the ring within a few steps and moves VOUT
+by under 0.5 mV; each run reports the VOUT it measured. Rerun, the same held run settled at once
+(-8.558 uA), and main gave 1.417 V at ff_0c and 1.211 V at fs_27c. main at tt_27c gave 1.3748 V
+both with and without the resistor.
+
 **The clamp run at 915 MHz ended inside its settling windows.** With the new integration, clamp at
 ss_0c, 915 MHz, gave no value: VOUT peaks at 1.81 V near 7 us as the limiter turns on, and has
 settled at 1.714 V by 10 us (a 16 us scratch run), but the stress post judges 2 us windows at 6, 8
@@ -427,24 +440,37 @@ moves with the available power as much as with VOUT.
 
 ## Corner crossings
 
-The limiter's and the detector's shortest benches were run at the six crossings of the
-specification's ranges. The figures are from `signoff run signoff/kanrex_crossings.toml` in the
-CI run of commit c0467b7 (schematic, since neither block is drawn):
+Each block's shortest bench was run at the six crossings of the specification's ranges by `make
+crossings` on commit 99e7275, with the rectifier core and the bias network extracted: the macro's
+ilim, loop, iq, pgood, main and coldstart benches through `sweeps/crossings.toml`, and each drawn
+block alone through `sweeps/rect_crossings.toml` and `sweeps/vbias_crossings.toml`. main at ff_0c,
+fs_27c and sf_27c comes from a rerun of the same bench with the held runs' 10 Ohm series resistor
+(see "Trapezoidal integration rang in the held source's current" under Benches), because without
+it the held runs there never settled. The limiter and detector figures equal those of
+`signoff run signoff/kanrex_crossings.toml` in the CI run of c0467b7.
 
 | Row | Limit | ss_70c | ff_0c | sf_27c | fs_27c | ss_0c, res and cap low | ff_70c, res and cap high |
 |---|---|---|---|---|---|---|---|
+| main (V) | >= 1 | 1.230 | 1.417 | 1.012 | 1.211 | 1.493 | 1.171 |
+| coldstart, 433 / 915 MHz (V) | >= 1 | 0.799 / 0.810 | 1.473 / 1.451 | 1.165 / 1.155 | 0.777 / 0.753 | 0.895 / 0.984 | 1.070 / 1.047 |
 | ilim (uA) | <= 0.2 | 0.057 | 0.073 | 207 | 0.026 | 0.024 | 0.139 |
+| iq (uA) | <= 0.5 | 0.158 | 0.270 | 38.0 | 0.203 | 0.171 | 0.321 |
 | clamp_loop (deg) | >= 45 | 97.3 | 99.9 | 99.7 | 94.7 | 98.1 | 98.8 |
 | pgood_start | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | pgood_rise (V) | <= 0.95 | 0.736 | 0.928 | 0.917 | 0.791 | 0.932 | 0.743 |
 | pgood_fall (V) | >= 0.6 | 0.630 | 0.863 | 0.846 | 0.715 | 0.852 | 0.674 |
 | pgood_hysteresis (V) | >= 0.05 | 0.106 | 0.065 | 0.071 | 0.076 | 0.081 | 0.069 |
+| rect_leak, block alone (pA) | <= 10000 | 64.5 | 22.2 | 24.5 | 9.4 | 3.9 | 1455 |
+| vbias_offset, block alone (mV) | >= 20 | 244.2 | 275.0 | 242.6 | 210.0 | 210.7 | 306.8 |
 
 The limiter misses at sf_27c (see the Limiter section), and that case stays a row of
-`signoff/kanrex_crossings.toml` on the pending list. The resistor and capacitor corners move
-nothing here, because neither block has a resistor or a capacitor on its threshold path. The
-benches of the rectifier, the bias network and the bank (`main`, `coldstart`) were not run at the
-crossings: `make crossings` runs them, and it was not run for this commit.
+`signoff/kanrex_crossings.toml` on the pending list. iq misses there for the same reason: at
+sf_27c the limiter alone draws 38 uA at 1.2 V. main still holds at sf_27c (1.012 V), because the
+limiter's current only loads the output, but its held run near 1.19 V settled only in its third
+continuation, with the limiter's current still falling from 38 to 28 uA. coldstart misses wherever the NMOS are slow (ss_70c, fs_27c, ss_0c with res and cap
+low), as it does at ss_0c, and stays on the pending list as the coldstart row. The resistor and
+capacitor corners move the limiter and the detector little, because neither block has a resistor
+or a capacitor on its threshold path.
 
 ## Limits still missed
 
