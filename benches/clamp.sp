@@ -8,10 +8,11 @@ clamp: peak VOUT and device stress from 0 V at 0 dBm available into 1 MOhm
 Venv env 0 1
 .include fixture.inc
 
-* 30 points a period at the band, every node from 0 V, for 12 us: at ss_0c and 915 MHz VOUT peaks
-* at 1.81 V near 7 us as the limiter turns on and has settled at 1.714 V by 10 us, and the post's
-* 2 us settling windows need the overshoot behind their first point
-.tran {1 / freq / 30} 12u 0 {1 / freq / 30} uic
+* 30 points a period at the band, every node from 0 V, for 14 us: at ss_0c VOUT peaks at 1.81 V
+* near 7 us as the limiter turns on, then rings with a period near 1 us (433 MHz) that has decayed
+* below 0.1 mV by about 13 us; the post's 2 us settling windows must start after the overshoot
+* and end after the ring
+.tran {1 / freq / 30} 14u 0 {1 / freq / 30} uic
 .control
 set filetype=binary
 run

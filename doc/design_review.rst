@@ -192,11 +192,12 @@ blocks extracted added R4-1 to R4-4.
        held run still reads about 3% of output current low against 60 points.
      - The convergence runs in ``doc/design_notes.md`` and the comment in ``kanrex/deck.py``
    * - R4-3
-     - With the more exact integration, clamp at ss_0c and 915 MHz overshot to 1.81 V near 7 us and
-       settled by 10 us, but the post's 2 us windows at 6, 8 and 10 us read the overshoot as a ring
-       and the row gave no value.
+     - With the more exact integration, clamp at ss_0c overshot to 1.81 V near 7 us as the limiter
+       turned on, then rang with a period near 1 us at 433 MHz. The post's 2 us windows at 6, 8 and
+       10 us (later 8, 10 and 12 us) caught the overshoot or the ring, and the row gave no value.
      - Minor
-     - The clamp run is 12 us long.
+     - The clamp run is 14 us long, so that the windows start after the overshoot and end after
+       the ring.
      - ``clamp`` and ``stress`` at every corner and band
    * - R4-4
      - With trapezoidal integration the current of the ideal source that holds VOUT rang from step

@@ -421,11 +421,17 @@ by under 0.5 mV; each run reports the VOUT it measured. Rerun, the same held run
 (-8.558 uA), and main gave 1.417 V at ff_0c and 1.211 V at fs_27c. main at tt_27c gave 1.3748 V
 both with and without the resistor.
 
-**The clamp run at 915 MHz ended inside its settling windows.** With the new integration, clamp at
-ss_0c, 915 MHz, gave no value: VOUT peaks at 1.81 V near 7 us as the limiter turns on, and has
-settled at 1.714 V by 10 us (a 16 us scratch run), but the stress post judges 2 us windows at 6, 8
-and 10 us, read the overshoot as a ring and projected 2.33 mV still to come. The clamp run is now
-12 us long, which puts the overshoot before the first window.
+**The clamp runs ended inside their settling windows.** With the new integration, clamp at ss_0c,
+915 MHz, gave no value: VOUT peaks at 1.81 V near 7 us as the limiter turns on, and has settled at
+1.714 V by 10 us (a 16 us scratch run), but the stress post judges 2 us windows at 6, 8 and 10 us,
+read the overshoot as a ring and projected 2.33 mV still to come. A 12 us run mended that case, and
+in the CI run of fc02a32 the same happened at ss_0c, 433 MHz: after the same overshoot (1.816 V at 7
+us) VOUT rings with a period near 1 us, 9 mV at 8.5 us and about 1 mV at 10.5 us, and the one-period
+means at 8, 10 and 12 us caught the ring at different phases (drifts of -0.57 and -1.19 mV), so the
+judge projected no end. The limiter's sense node rings with VOUT (0.835 to 0.885 V), so this is the
+limiter loop recovering from the overshoot, which gear integration had damped. The clamp run is now
+14 us long, so that the windows start after the overshoot and end after the ring has decayed below
+the judge's 0.1 mV floor.
 
 **CI took 68 minutes.** In the CI run of c0467b7 the bench runs of `signoff/kanrex.toml` added up
 to about 29,200 core-seconds on 8 cores: 39% yield433 (30 samples of four or five runs each), 13%
