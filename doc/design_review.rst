@@ -141,7 +141,8 @@ blocks extracted added R4-1 to R4-4.
      - Open. With the rebuilt bank the switch gate passed 0.5 V 2.08 us after the RF started at
        ss_0c, -10 dBm available, but VOUT still reached only 0.67 V after 10 us, because the core's
        bias nodes then climb at about 25 mV/us. The lowest available power for a cold start within
-       10 us was not searched.
+       10 us is -10.5 / -8.0 / -11.5 dBm at tt_27c / ss_0c / ff_70c, 2.2 / 3.3 / 1.1 dB above the
+       tuned 1 V sensitivity (``make coldstart-power``).
      - ``coldstart`` at every corner (pending)
    * - R3-5
      - PGOOD rose at 1.15 V at tt_27c and 1.28 V at ss_0c, so at the macro's 1 V point the system

@@ -35,60 +35,75 @@ tells the system that VOUT is up. The macro has no supply pin.
 
 ## Results
 
-Every figure below comes from the CI run of `make test` on commit c0467b7, on a clean clone with an
-empty HOME (`signoff run signoff/kanrex.toml`, verdict SIGNOFF FAIL because sens433 gave no value at
-ss_0c, which is now on the pending list). The rectifier core and the bias network are drawn and
-**extracted** (capacitance only), while the bank, the limiter and the detector are schematic
-with estimated wire loads. Each cell is the worst value at that corner, over both bands where a row
-has them and over all 30 mismatch samples for yield433. The table was printed by
-`python3 doc/results_table.py` from that run's `spec/values.csv`, and the Verilog-A model does not
-exist yet.
+Every figure below comes from the CI run of `make test` on commit 0967760, on a clean clone with an
+empty HOME (`signoff run signoff/kanrex.toml`, verdict SIGNOFF OPEN: every failing row is on the
+pending list). The rectifier core and the bias network are drawn and **extracted** (capacitance
+only), while the bank, the limiter and the detector are schematic with estimated wire loads. Each
+cell is the worst value at that corner, over both bands where a row has them and over all 30
+mismatch samples for yield433. The table was printed by `python3 doc/results_table.py` from that
+run's `spec/values.csv`, and the Verilog-A model does not exist yet.
 
 | Row | Limit | tt_27c | ss_0c | ff_70c |
 |---|---|---|---|---|
-| main_tt | >= 1 V | 1.364 |  |  |
-| main | >= 1 V | 1.364 | 1.361 | 1.245 |
-| sens433 | <= -13 dBm | -15.08 | no value | -14.77 |
-| sens915 | <= -11 dBm | -16.11 | -16.27 | -15.3 |
-| pce433 | >= 40 % | 37.12 | 36.88 | 31.63 |
-| yield433 | >= 1 V |  | 1.504 |  |
-| clamp | <= 1.95 V | 1.688 | 1.825 | 1.476 |
+| main_tt | >= 1 V | 1.375 |  |  |
+| main | >= 1 V | 1.375 | 1.377 | 1.25 |
+| sens433 | <= -13 dBm | -15.17 | -14.91 | -14.84 |
+| sens915 | <= -11 dBm | -16.16 | -16.31 | -15.34 |
+| pce433 | >= 40 % | 37.71 | 37.73 | 32.16 |
+| yield433 | >= 1 V |  | 1.518 |  |
+| clamp | <= 1.95 V | 1.689 | 1.826 | 1.476 |
 | ilim | <= 0.2 uA | 0.06021 | 0.0245 | 0.1394 |
 | iq | <= 0.5 uA | 0.207 |  |  |
 | clamp_loop | >= 45 deg | 98.58 | 96.89 | 100.2 |
-| coldstart | >= 1 V | 1.018 | 0.7284 | 1.146 |
+| coldstart | >= 1 V | 1.091 | 0.7898 | 1.223 |
 | pgood_start | >= 1 | 1 | 1 | 1 |
 | model_span | >= 8 dB |  |  |  |
 | model_agree | <= 1 dB |  |  |  |
-| s11 | <= -10 dB (stretch) | -7.60 (433 MHz) | -4.23 | -6.04 |
-| pce60 | >= 60 % (stretch) | 37.12 |  |  |
-| stress | <= 1.95 V | 1.781 | 1.825 | 1.635 |
+| s11 | <= -10 dB (stretch) | -6.55 (915 MHz only) | -4.28 | -7.03 |
+| pce60 | >= 60 % (stretch) | 37.71 |  |  |
+| stress | <= 1.95 V | 1.784 | 1.826 | 1.64 |
 | pgood_rise | <= 0.95 V | 0.8559 | 0.9323 | 0.743 |
 | pgood_fall | >= 0.6 V | 0.7762 | 0.8516 | 0.674 |
 | pgood_hysteresis | >= 0.05 V | 0.07964 | 0.08072 | 0.06898 |
 | pgood_spread | <= 0.02 V | 0.00165 (30 samples) |  |  |
 
-The sens433 cells at tt_27c and ff_70c are from the bench's own output in the same run, because
-signoff prints no row value when one corner gives none. At ss_0c the confirming free run ended at
-0.9996 V with -14.85 dBm delivered, but it was judged unsettled (2.9 mV still to come against
-2 mV) after its continuations, so the bench failed. s11 gave no value at 915 MHz at tt_27c (its
-run did not settle), and the s11 cells are the worst of the values printed. The run took about
-68 minutes on this 8-core machine, over the 45-minute aim, most of it in yield433 and the 915 MHz
-runs.
+signoff prints no value for a row when one of its runs gives none, so the s11 cells are the worst
+of the values its bench printed. At tt_27c, 433 MHz, its held run at 0.6 V was still drifting
+after five continuations (0.83 uA still to come against 0.5 uA), so that run gave no value; the
+stretch row gates nothing. The whole CI took 2215 s (37 minutes) on this 8-core machine.
+
+Since the CI run of c0467b7 the benches integrate trapezoidally at 30 points a period and not with
+gear, whose numerical damping read the tank's output about 5% low (`doc/design_notes.md`, Benches).
+That is why main, coldstart and pce433 read higher than before with the same circuit.
 
 The rows still missed, and the parts not built yet, are in `signoff/pending`:
 
-- sens433 at ss_0c, as above. It was met on the schematic before the blocks were drawn (-14.67 dBm).
-- pce433: 37.1 / 36.9 / 31.6% against 40%, with the first-cut bank. A rebuilt bank met it on the
+- pce433: 37.7 / 37.7 / 32.2% against 40%, with the first-cut bank. A rebuilt bank met it on the
   schematic (55.9 / 56.9 / 46.4%), but it is not in the macro yet (`doc/design_notes.md`).
-- coldstart at ss_0c: 0.73 V (433 MHz) and 0.81 V (915 MHz) after 10 us.
+- coldstart at ss_0c: 0.790 V (433 MHz) and 0.865 V (915 MHz) after 10 us.
 - the limiter at sf_27c in `signoff/kanrex_crossings.toml`: 207 uA at 1.3 V.
 - the Verilog-A model and its two rows, the circuit fault that must move a model figure, and the
   datasheet.
 
-Not run: `make crossings` (main and coldstart at the six crossings), per-block mismatch of the bank
-and the limiter, and the search for the lowest available power from which the macro starts cold
-within 10 us.
+**Cold start against the tuned sensitivity (433 MHz, available power).** The lowest available
+power from which the macro, every node at 0 V, reaches 1 V within 10 us was swept in 0.5 dB steps
+by `make coldstart-power` on commit 0967760 (extracted blocks). The tuned 1 V sensitivity is the
+sens433 bench's available power in the CI run above.
+
+| Corner | Lowest cold-start power | Tuned 1 V sensitivity | Gap |
+|---|---|---|---|
+| tt_27c | -10.5 dBm | -12.72 dBm | 2.2 dB |
+| ss_0c | -8.0 dBm | -11.34 dBm | 3.3 dB |
+| ff_70c | -11.5 dBm | -12.62 dBm | 1.1 dB |
+
+The aim of 1 dB or less between them is not met at any corner (1.1 dB at ff_70c is the closest): the
+bank retunes late and the core's bias nodes charge slowly from rest (coldstart in
+`doc/design_notes.md`).
+
+Crossings: `make crossings` ran main, coldstart, ilim, iq, loop and pgood of the macro and each
+drawn block's own row at the six crossings; the table is in `doc/design_notes.md`. main holds at
+all six (1.012 V at sf_27c the least), and coldstart misses wherever the NMOS are slow. Not run:
+per-block mismatch of the bank and the limiter.
 
 Other points a user should know:
 
@@ -116,14 +131,18 @@ fundamental power into the network at the source (|S11|^2 = 1 - Pport/Pavailable
 
 The searches (main, sens433, sens915, pce433, yield433, s11) hold VOUT with a source to find the
 operating point quickly, then confirm it in a free-running run into the load, and carry every node
-voltage from one run to the next. A run counts only once it is settled: the drift of two
-consecutive windows projects the error still to come, which must stay under 2 mV at VOUT (20 mV for
-the s11 stretch row). Held runs only guide a search and are held to 0.5 uA of output current.
-Sensitivity is bracketed on held runs and refined by regula falsi, then confirmed free-running to
-within 0.5 dB. PCE is taken from free runs into 100 kOhm at -14 and -15 dBm delivered, then at
--16 dBm if it still rose at -15 dBm or at -13 dBm if it did not, and the best point is the row's
-figure. The 433 MHz searches start with VG at 1.4 V and every other bank node at 0 V, as in a
-macro that is already running. The 915 MHz searches start with every bank node at 0 V.
+voltage from one run to the next. A run counts only once it is settled: the drift of two consecutive
+windows projects the error still to come, which must stay under 2 mV at VOUT (20 mV for the s11
+stretch row). Held runs only guide a search and are held to 0.5 uA of output current; their source
+drives VOUT through 10 Ohm, and each run reports the VOUT it measured. A run that is not settled is
+continued from its own end, and each free-running continuation is twice as long as the one before
+(up to 8 us), because a continuation restarts the RF from rest. Every RF run integrates
+trapezoidally at 30 points a period (coldstart 25) with the KLU solver. Sensitivity is bracketed on
+held runs and refined by regula falsi, then confirmed free-running to within 0.5 dB. PCE is taken
+from free runs into 100 kOhm at -14 and -15 dBm delivered, then at -16 dBm if it still rose at -15
+dBm or at -13 dBm if it did not, and the best point is the row's figure. The 433 MHz searches start
+with VG at 1.4 V and every other bank node at 0 V, as in a macro that is already running. The 915
+MHz searches start with every bank node at 0 V.
 
 ## Use
 

@@ -433,8 +433,8 @@ limiter loop recovering from the overshoot, which gear integration had damped. T
 14 us long, so that the windows start after the overshoot and end after the ring has decayed below
 the judge's 0.1 mV floor.
 
-**CI took 68 minutes.** In the CI run of c0467b7 the bench runs of `signoff/kanrex.toml` added up
-to about 29,200 core-seconds on 8 cores: 39% yield433 (30 samples of four or five runs each), 13%
+**CI took 68 minutes.** In the CI run of c0467b7 the bench runs of `signoff/kanrex.toml` added up to
+about 29,200 core-seconds on 8 cores: 39% yield433 (30 samples of four or five runs each), 13%
 coldstart, 10% each s11, pce433 and clamp. Eight runs at once also ran each about 1.8 times slower
 than one alone. Besides the integration change, which takes 25% fewer time points than gear at 40,
 and the KLU solver: the RF-gap run beside coldstart is made at 433 MHz only, because from rest the
@@ -442,7 +442,10 @@ bank already sits in its 915 MHz state and only the 433 MHz state must retune af
 `doc/design_review.rst`); and yield433 starts its held runs at 1.55 V, near where the samples end,
 which saves one held run a sample. Its confirming run still lands about 0.2 dB off its delivered
 power in most samples and is repeated, because near the knee the delivered over available ratio
-moves with the available power as much as with VOUT.
+moves with the available power as much as with VOUT. In the CI run of 0967760 the bench runs of the
+macro added up to about 14,700 core-seconds (yield433 5,800, clamp 2,350, coldstart 1,680, s11
+1,500, pce433 1,340), its specification check took 2146 s, and the whole CI 2215 s. Its last 218 s
+ran one s11 run (ss_0c, 915 MHz) alone, because signoff runs the stretch rows last.
 
 ## Corner crossings
 
@@ -518,4 +521,9 @@ the core too little time to charge 20 pF through the 100 kOhm load. With the reb
 3 above, schematic), the switch gate passes 0.5 V 2.08 us after the RF starts, but VOUT is still
 0.668 V (433 MHz) and 0.843 V (915 MHz) at ss_0c after 10 us. A 25 us scratch run shows why: once
 the bank has retuned, the core's bias nodes (`gpa3`, `gna3`) climb with VOUT at about 25 mV/us, so
-VOUT reaches 1 V only after about 22 us. The limit is in the core's start-up, not in the bank.
+VOUT reaches 1 V only after about 22 us. The limit is in the core's start-up, not in the bank. With
+trapezoidal integration (CI run of 0967760) the row reads 0.790 V (433 MHz) and 0.865 V (915 MHz)
+at ss_0c. `make coldstart-power` on the same commit swept the available power at 433 MHz in 0.5 dB
+steps: from every node at 0 V the macro reaches 1 V within 10 us from -10.5 dBm at tt_27c, -8.0 dBm
+at ss_0c and -11.5 dBm at ff_70c, against a tuned 1 V sensitivity of -12.72, -11.34 and -12.62 dBm
+available (sens433 in the same CI run), gaps of 2.2, 3.3 and 1.1 dB.
