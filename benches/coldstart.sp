@@ -11,10 +11,10 @@ coldstart: VOUT 10 us after RF starts with every node at 0 V, then an RF-gap run
 * RF on from 0, with an optional 1.5 us gap at 3 us
 Venv env 0 pwl(0 1 3u 1 3.01u {1 - gap} 4.5u {1 - gap} 4.51u 1)
 .include fixture.inc
-* the gap run is made with BAND low only: from rest the bank sits in its 915 MHz state, so only the
-* 433 MHz state has to retune after a gap
 * the available power is printed with the result, for the cold-start power sweep
 .csparam pav_run = {pav_dbm}
+* the gap run is made with BAND low only: from rest the bank sits in its 915 MHz state, so only the
+* 433 MHz state has to retune after a gap
 .csparam with_gap = {gap_run > 0.5 && band < 0.5 ? 1 : 0}
 
 .tran {1 / freq / 25} 10u 0 {1 / freq / 25} uic

@@ -13,7 +13,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-LIMIT_V = 1.0
+from .table import corner_of, rows
+
+# the coldstart row's own bound, from the specification
+LIMIT_V = next(row["min"] for row in rows() if row["name"] == "coldstart")
 _POWER = re.compile(r"\bpav_dbm[ =](-?[0-9.]+)")
 
 
@@ -27,7 +30,7 @@ def read(path):
             power = _POWER.search(entry["where"])
             if not power:
                 raise SystemExit(f"no pav_dbm in '{entry['where']}': not a power sweep")
-            corner = entry["where"].split()[0].rstrip(",")
+            corner = corner_of(entry["where"])
             found[corner][float(power.group(1))] = float(entry["value"])
     if not found:
         raise SystemExit(f"{path}/values.csv has no coldstart rows")

@@ -46,13 +46,18 @@ def read_table(path):
     return found
 
 
+def corner_of(where):
+    """The corner of a values.csv 'where' cell ("ss_0c band=0", "ss_0c sample 3", ...)."""
+    return where.split(",")[0].split()[0]
+
+
 def read_values(path):
     """signoff's values.csv as {(row, corner): [values]} and the corners in order."""
     values = defaultdict(list)
     corners = []
     with open(path, newline="") as handle:
         for entry in csv.DictReader(handle):
-            corner = entry["where"].split(",")[0].split()[0]
+            corner = corner_of(entry["where"])
             if corner not in corners:
                 corners.append(corner)
             values[entry["row"], corner].append(float(entry["value"]))
