@@ -4,7 +4,7 @@ CORNER := tt_27c
 PYTHON := python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
-BENCHES := main sens433 sens915 pce433 yield433 clamp coldstart ilim iq loop pgood s11
+BENCHES := ilim iq loop pgood main sens433 sens915 pce433 yield433 clamp coldstart s11
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/kanrex_*.tcl)
 CONFIGS := $(filter-out signoff/kanrex.limits.toml,$(wildcard signoff/kanrex*.toml))
@@ -14,11 +14,23 @@ CROSSINGS := ss_70c,ff_0c,sf_27c,fs_27c,ss_0c_low,ff_70c_high
 
 all: table
 
-# every bench at one corner on all cores; a missed row is printed, a failed simulation stops make
+# every bench at one corner, one signoff run a bench, as many at once as there are cores; each
+# bench's rows are printed as it ends, a missed row is printed, a failed simulation stops make
+TYPICAL := build/typical
+BAND_BENCHES := clamp coldstart s11
+
 table: layout
-	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) \
-		--out build/typical || [ $$? -eq 1 ]
-	$(PYTHON) -m kanrex.table build/typical/spec
+	rm -rf $(TYPICAL)
+	mkdir -p $(TYPICAL)
+	$(MAKE) --no-print-directory -j $(JOBS) --output-sync=line $(BENCHES:%=$(TYPICAL)/%/spec)
+	$(PYTHON) -m kanrex.table $(BENCHES:%=$(TYPICAL)/%/spec)
+
+$(TYPICAL)/%/spec:
+	@echo "$* started $$(date +%T)"
+	@signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 \
+		-j $(if $(filter $*,$(BAND_BENCHES)),2,1) --out $(TYPICAL)/$* > $(TYPICAL)/$*.log 2>&1 \
+		|| [ $$? -eq 1 ] || { tail -n 20 $(TYPICAL)/$*.log; exit 1; }
+	@echo "$* ended $$(date +%T)"; grep -E "^row |^$* " $(TYPICAL)/$*.log || true
 
 # Magic exits with 0 even when a script fails, so each GDS is checked
 layout:

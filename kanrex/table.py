@@ -1,6 +1,6 @@
-"""Prints every row of the macro's specification with the figure and status of one `signoff sim` run.
+"""Prints every row of the macro's specification with the figures and status of `signoff sim` runs.
 
-python3 -m kanrex.table build/typical/spec
+python3 -m kanrex.table build/typical/main/spec [build/typical/iq/spec ...]
 """
 
 import csv
@@ -33,16 +33,32 @@ def pending_rows(path=ROOT / "signoff" / "pending"):
     return names
 
 
+_CELL_BORDER = re.compile(r"(?<!\\)\|")
+
+
+def table_cells(line):
+    """One line of a Markdown table as its cells, with escaped pipes (the "||" of 100 kOhm || 20 pF) restored."""
+    parts = _CELL_BORDER.split(line.strip())
+    if len(parts) < 3 or parts[0].strip() or parts[-1].strip():
+        raise SystemExit(f"not a table line: {line!r}")
+    return [cell.strip().replace("\\|", "|") for cell in parts[1:-1]]
+
+
 def read_table(path):
-    """signoff's table.md as {first column: {column header: cell}}."""
+    """signoff's table.md as {first column: [{column header: cell}, ...]}, in the table's order.
+
+    Rows that share their text (main_tt and main) keep their order, which is the configuration's.
+    """
     lines = Path(path).read_text().splitlines()
     if len(lines) < 2 or not lines[0].startswith("| Row |"):
         raise SystemExit(f"{path} is not a signoff table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    found = {}
+    header = table_cells(lines[0])
+    found = defaultdict(list)
     for line in lines[2:]:
-        cells = dict(zip(header, (cell.strip() for cell in line.strip("|").split("|"))))
-        found[cells["Row"]] = cells
+        cells = table_cells(line)
+        if len(cells) != len(header):
+            raise SystemExit(f"{path}: {len(cells)} cells where the header has {len(header)}: {line!r}")
+        found[cells[0]].append(dict(zip(header, cells)))
     return found
 
 
@@ -51,16 +67,17 @@ def corner_of(where):
     return where.split(",")[0].split()[0]
 
 
-def read_values(path):
-    """signoff's values.csv as {(row, corner): [values]} and the corners in order."""
+def read_values(*paths):
+    """signoff's values.csv files as {(row, corner): [values]} and the corners in order."""
     values = defaultdict(list)
     corners = []
-    with open(path, newline="") as handle:
-        for entry in csv.DictReader(handle):
-            corner = corner_of(entry["where"])
-            if corner not in corners:
-                corners.append(corner)
-            values[entry["row"], corner].append(float(entry["value"]))
+    for path in paths:
+        with open(path, newline="") as handle:
+            for entry in csv.DictReader(handle):
+                corner = corner_of(entry["where"])
+                if corner not in corners:
+                    corners.append(corner)
+                values[entry["row"], corner].append(float(entry["value"]))
     return values, corners
 
 
@@ -81,15 +98,19 @@ def corner_cells(values, row, corners):
     return cells
 
 
-def main(folder):
-    table = read_table(Path(folder) / "table.md")
-    values, corners = read_values(Path(folder) / "values.csv")
+def main(*folders):
+    table = defaultdict(list)
+    for folder in folders:
+        for text, entries in read_table(Path(folder) / "table.md").items():
+            table[text] += entries
+    values, corners = read_values(*(Path(folder) / "values.csv" for folder in folders))
     pending = pending_rows()
     failed = []
     print("| Row | Limit | " + " | ".join(corners) + " | Status |")
     print("|---|---|" + "---|" * len(corners) + "---|")
     for row in rows():
-        entry = table.get(row.get("about", row["name"])) or table.get(row["name"])
+        entries = table.get(row.get("about", row["name"])) or table.get(row["name"])
+        entry = entries.pop(0) if entries else None
         if entry is None:
             status = "not run here"
         else:
@@ -106,6 +127,6 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) < 2:
         raise SystemExit(__doc__)
-    main(sys.argv[1])
+    main(*sys.argv[1:])

@@ -46,3 +46,37 @@ def test_pending_rows_are_read_from_the_list(tmp_path):
     listed = tmp_path / "pending"
     listed.write_text("kanrex:spec:pce433  reason of three words\nlayout_rect  not drawn yet\n")
     assert table.pending_rows(listed) == {"pce433"}
+
+
+MAIN = "whole macro, 433 MHz, -13 dBm delivered, 100 kOhm \\|\\| 20 pF: output voltage"
+
+
+def test_rows_with_escaped_pipes_and_shared_text(tmp_path, capsys):
+    write_run(tmp_path, [f"| {MAIN} | at least 1 | 1.37 | V | tt_27c | 1.37 | 1.37 | met on the schematic |\n",
+                         f"| {MAIN} | at least 1 | 0.9 | V | ss_0c | 0.9 | 1.37 | missed on the schematic |\n"],
+              ["main_tt,tt_27c,1.37,V,schematic\n", "main,tt_27c,1.37,V,schematic\n",
+               "main,ss_0c,0.9,V,schematic\n"])
+    table.main(tmp_path)
+    out = capsys.readouterr().out
+    assert "| main_tt | >= 1 V | 1.37 |  | met on the schematic |" in out
+    assert "| main | >= 1 V | 1.37 | 0.9 | missed on the schematic |" in out
+
+
+def test_rows_from_several_folders(tmp_path, capsys):
+    first, second = tmp_path / "ilim", tmp_path / "iq"
+    first.mkdir()
+    second.mkdir()
+    write_run(first, [f"| {ILIM} | at most 0.2 | 0.06 | uA | tt_27c | 0.06 | 0.06 | met on the schematic |\n"],
+              ["ilim,tt_27c,0.06,uA,schematic\n"])
+    write_run(second, [f"| {IQ} | at most 0.5 | 0.21 | uA | tt_27c | 0.21 | 0.21 | met on the schematic |\n"],
+              ["iq,tt_27c,0.21,uA,schematic\n"])
+    table.main(first, second)
+    out = capsys.readouterr().out
+    assert "| ilim | <= 0.2 uA | 0.06 | met on the schematic |" in out
+    assert "| iq | <= 0.5 uA | 0.21 | met on the schematic |" in out
+
+
+def test_table_line_with_a_missing_cell_fails(tmp_path):
+    write_run(tmp_path, [f"| {ILIM} | at most 0.2 | 0.06 | uA | tt_27c | met on the schematic |\n"], [])
+    with pytest.raises(SystemExit):
+        table.main(tmp_path)
