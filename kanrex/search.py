@@ -168,13 +168,14 @@ def main_bench():
     figure("pav_dbm", confirm.pav_dbm)
 
 
-# At -12 dBm delivered the samples end near 1.55 V, by the limiter's knee, where a held run at
-# ss_0c delivered -12.75 dBm from -9.5 dBm available. Starting the held runs there, and not at
-# 1.0 V with the general guess, saves one held run of each sample. The confirming run still
-# often lands 0.2 dB off its delivered power and is repeated, because the ratio moves with the
-# available power near the knee.
+# At -12 dBm delivered the samples end near 1.53 V, by the limiter's knee, from about -9.25 dBm
+# available. Starting the held runs there, and not at 1.0 V with the general guess, saves one
+# held run of each sample. The first held run is placed at that available power, because near
+# the knee the delivered over available ratio moves with the available power as much as with
+# VOUT: from -8.8 dBm the two held runs sat 0.45 dB apart, the ratio between them was
+# interpolated across both causes, and the confirming run landed 0.2 dB off and was repeated.
 YIELD_VOUT_GUESS = 1.55
-YIELD_RATIO_GUESS_DB = -3.2
+YIELD_RATIO_GUESS_DB = -2.75
 
 
 def yield_bench():
