@@ -447,6 +447,16 @@ macro added up to about 14,700 core-seconds (yield433 5,800, clamp 2,350, coldst
 1,500, pce433 1,340), its specification check took 2146 s, and the whole CI 2215 s. Its last 218 s
 ran one s11 run (ss_0c, 915 MHz) alone, because signoff runs the stretch rows last.
 
+**yield433 repeated its confirming run in most samples.** The first held run of each sample was
+placed at -8.8 dBm available (a ratio guess of -3.2 dB), while the samples end near -9.25 dBm. Near
+the knee the delivered over available ratio moves with the available power as much as with VOUT
+(at ss_0c, sample 1: -2.75 dB at 1.55 V from -8.8 dBm, -2.89 dB at 1.50 V from -9.25 dBm), so the
+ratio interpolated between the two held runs mixed both causes and the confirming run landed 0.19
+to 0.22 dB off its target and was run again. With the first held run at -9.25 dBm, two samples of
+`signoff sim signoff/kanrex.toml yield433 --corner ss_0c --samples 2` confirmed within 0.07 dB at
+the first try and gave 1.555 and 1.575 V, against 1.556 and 1.576 V before, in three runs a sample
+instead of four (about 330 instead of 500 core-seconds with four runs at once).
+
 ## Corner crossings
 
 Each block's shortest bench was run at the six crossings of the specification's ranges by `make
