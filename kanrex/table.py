@@ -24,13 +24,24 @@ def rows():
     return found
 
 
-def pending_rows(path=ROOT / "signoff" / "pending"):
-    names = set()
-    for line in path.read_text().splitlines():
-        match = re.match(r"^kanrex:spec:(\S+)\s", line)
+def pending_reasons(path=ROOT / "signoff" / "pending"):
+    """{row: reason} for the macro's rows on the pending list."""
+    reasons = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^kanrex:spec:(\S+)\s+(.*\S)", line)
         if match:
-            names.add(match.group(1))
-    return names
+            reasons[match.group(1)] = match.group(2)
+    return reasons
+
+
+def pending_rows(path=ROOT / "signoff" / "pending"):
+    return set(pending_reasons(path))
+
+
+def split_cells(line):
+    """Cells of a markdown table line; signoff writes a '|' inside a cell as '\\|'."""
+    cells = re.split(r"(?<!\\)\|", line.strip().strip("|"))
+    return [cell.strip().replace("\\|", "|") for cell in cells]
 
 
 def read_table(path):
@@ -38,10 +49,13 @@ def read_table(path):
     lines = Path(path).read_text().splitlines()
     if len(lines) < 2 or not lines[0].startswith("| Row |"):
         raise SystemExit(f"{path} is not a signoff table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = split_cells(lines[0])
     found = {}
     for line in lines[2:]:
-        cells = dict(zip(header, (cell.strip() for cell in line.strip("|").split("|"))))
+        cells = split_cells(line)
+        if len(cells) != len(header):
+            raise SystemExit(f"{path}: a line has {len(cells)} cells, not {len(header)}")
+        cells = dict(zip(header, cells))
         found[cells["Row"]] = cells
     return found
 

@@ -46,3 +46,26 @@ def test_pending_rows_are_read_from_the_list(tmp_path):
     listed = tmp_path / "pending"
     listed.write_text("kanrex:spec:pce433  reason of three words\nlayout_rect  not drawn yet\n")
     assert table.pending_rows(listed) == {"pce433"}
+
+
+def test_escaped_pipes_stay_in_their_cell(tmp_path, capsys):
+    about = ("output voltage 10 us after RF starts with every node at 0 V, -10 dBm available from "
+             "50 Ohm, 100 kOhm || 20 pF, each band")
+    escaped = about.replace("|", "\\|")
+    write_run(tmp_path, [f"| {escaped} | at least 1 | 1.09 | V | tt_27c band=1.0 | 1.09 | 1.09 | met on the schematic |\n"],
+              ["coldstart,tt_27c band=1.0,1.09,V,schematic\n"])
+    assert table.read_table(tmp_path / "table.md")[about]["Status"] == "met on the schematic"
+    table.main(tmp_path)
+    assert "| coldstart | >= 1 V | 1.09 | met on the schematic |" in capsys.readouterr().out
+
+
+def test_short_table_line_fails(tmp_path):
+    (tmp_path / "table.md").write_text(HEADER + "| limiter current | at most 0.2 | 0.07 |\n")
+    with pytest.raises(SystemExit):
+        table.read_table(tmp_path / "table.md")
+
+
+def test_pending_reasons(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("kanrex:spec:coldstart  at ss_0c VOUT is 0.79 V\nmodel  not built yet\n")
+    assert table.pending_reasons(listed) == {"coldstart": "at ss_0c VOUT is 0.79 V"}
