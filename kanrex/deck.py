@@ -88,10 +88,15 @@ class Bench:
         self.folder, self.header, self.netlist = environment()
         self.name = name
         self.rload = rload
+        # set to run a band's tuning at another frequency (the match sweep)
+        self.frequency = None
         self.count = 0
         self.log = open(self.folder / f"{name}.log", "a")
         (self.folder / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
+
+    def frequency_of(self, band):
+        return self.frequency or BANDS[band]
 
     def note(self, text):
         self.log.write(text + "\n")
@@ -99,7 +104,7 @@ class Bench:
 
     def deck(self, run_name, band, pav_dbm, duration, hold=None, nodes=None, envelope=None,
              stored=None, rload=None):
-        frequency = BANDS[band]
+        frequency = self.frequency_of(band)
         period = 1.0 / frequency
         stored = stored if stored is not None else duration
         step = period / POINTS_PER_PERIOD
@@ -159,7 +164,7 @@ class Bench:
         """One RF run, measured over its last whole periods and judged for settling."""
         self.count += 1
         run_name = f"{self.name}_{self.count}"
-        frequency = BANDS[band]
+        frequency = self.frequency_of(band)
         period = 1.0 / frequency
         window = window or 0.5e-6
         stored = 2 * window + 2 * period
