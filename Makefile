@@ -10,7 +10,8 @@ LAYOUTS := $(wildcard layout/kanrex_*.tcl)
 CONFIGS := $(filter-out signoff/kanrex.limits.toml,$(wildcard signoff/kanrex*.toml))
 CROSSINGS := ss_70c,ff_0c,sf_27c,fs_27c,ss_0c_low,ff_70c_high
 
-.PHONY: all table layout plots test pytest signoff crossings coldstart-power clean
+.PHONY: all table layout plots test pytest signoff crossings coldstart-power datasheet \
+	datasheet-sweeps datasheet-text clean
 
 all: table
 
@@ -67,6 +68,33 @@ coldstart-power: layout
 		--at gap_run=0 --at pav_dbm=$(COLD_POWERS) -j $(JOBS) --out build/coldstart_power \
 		|| [ $$? -eq 1 ]
 	$(PYTHON) -m kanrex.coldpower build/coldstart_power/spec
+
+# the datasheet from a CI run's signoff folder: its sweeps outside CI, then doc/datasheet.py
+RUN ?= build/signoff/kanrex
+COMMIT ?= $(shell git -C $(RUN) rev-parse HEAD 2>/dev/null)
+SHEET := build/datasheet
+SHEET_SIM := signoff sim sweeps/datasheet.toml --samples 0 -j $(JOBS)
+# each sweep folder gets the commit of the tree that made it, once the sweep has passed
+STAMP = echo $$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD || echo -dirty) >
+
+datasheet: datasheet-sweeps model-sweeps
+	$(STAMP) build/model_sweeps/commit
+	$(MAKE) datasheet-text
+
+datasheet-sweeps: plots
+	rm -rf $(SHEET)
+	mkdir -p $(SHEET)/layout
+	$(STAMP) $(SHEET)/layout/commit
+	$(SHEET_SIM) limiter_iv --corner tt_27c,ss_0c,ff_70c --out $(SHEET)/limiter
+	$(STAMP) $(SHEET)/limiter/commit
+	$(SHEET_SIM) match --corner tt_27c --at band=0,1 --out $(SHEET)/match
+	$(STAMP) $(SHEET)/match/commit
+	$(SHEET_SIM) coldwave --corner tt_27c,ss_0c --at band=0,1 --out $(SHEET)/coldwave
+	$(STAMP) $(SHEET)/coldwave/commit
+
+datasheet-text:
+	@test -n "$(COMMIT)" || { echo "no commit found for $(RUN): give COMMIT=<hash>"; exit 1; }
+	$(PYTHON) doc/datasheet.py $(RUN) --commit $(COMMIT)
 
 clean:
 	rm -rf build
