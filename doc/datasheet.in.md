@@ -8,8 +8,8 @@ bank switched by the BAND pin tunes the input, a shunt limiter holds VOUT below 
 PGOOD tells the system that VOUT is up. The macro has no supply pin: every block runs from VOUT,
 except the bank's switch gates, which have their own rail pumped from the RF.
 
-Every figure here was generated from one sign-off run and the sweeps listed under Sources. The
-figures come from the {{run}}.
+The tables and curves below were generated from the {{run}} and from the sweeps listed under
+Sources.
 
 ## Block diagram
 
