@@ -358,6 +358,17 @@ def test_datasheet_refuses_a_missing_input(tmp_path, script, missing):
     with pytest.raises(sheet.InputError):
         script.build(run, "abc1234def", sweeps, model)
     assert not (tmp_path / "datasheet.md").exists()
+    assert sorted(path.name for path in (tmp_path / "plots").iterdir()) == [
+        "kanrex_rect_layout.png", "kanrex_vbias_layout.png"]
+
+
+def test_model_sweeps_short_of_a_corner_write_nothing(tmp_path, script):
+    run, sweeps, model = made_up_inputs(tmp_path / "inputs")
+    lines = (model / "sweep.csv").read_text().splitlines(keepends=True)
+    (model / "sweep.csv").write_text("".join(line for line in lines if not line.startswith("ff_70c,1,")))
+    with pytest.raises(sheet.InputError, match="ff_70c"):
+        script.build(run, "abc1234def", sweeps, model)
+    assert len(list((tmp_path / "plots").iterdir())) == 2
 
 
 def test_datasheet_refuses_a_run_short_of_samples_or_a_corner(tmp_path, script):

@@ -152,8 +152,17 @@ make layout       # draws kanrex_rect and kanrex_vbias in Magic into build/layou
 make plots        # the layout pictures in doc/plots/ (needs the klayout Python module)
 make crossings    # the shortest benches at the six corner crossings, outside CI
 make coldstart-power  # lowest available power for a cold start within 10 us at 433 MHz, outside CI
+make datasheet RUN=build/signoff/kanrex  # doc/datasheet.md and its curves from that run, see below
 make test         # the Python tests, then signoff run on every configuration in signoff/
 ```
+
+`make datasheet` first runs its own sweeps outside CI (`make datasheet-sweeps`: the limiter's DC
+I-V at the three corners, loss and S11 against frequency from held 1 V runs at tt_27c, and the
+cold-start waveform at tt_27c and ss_0c, all from `sweeps/datasheet.toml` into `build/datasheet/`)
+and `make model-sweeps`, then `doc/datasheet.py` reads them with the signoff run folder named by
+RUN. The run's commit is taken from the checkout that holds RUN, or given as COMMIT=hash. With the
+sweeps already made, `make datasheet-text RUN=...` only rewrites the document and its plots. A
+missing or unreadable input stops it, and nothing is written.
 
 `make` prints each row of the specification with its figure at typical and whether it is met,
 missed or pending. A missed row does not stop it, and a simulation that fails does. The
@@ -185,6 +194,6 @@ CI (`.ci/run`) installs what is missing and calls `make test`.
 | `kanrex/measure/` | raw-file reader, delivered power, PCE, S11, settling and PGOOD judges |
 | `kanrex/` | the command benches (searches, loop gain) and post scripts |
 | `signoff/` | configurations, locked limits, crossing corners, pending list |
-| `sweeps/` | the configurations of `make crossings` (the macro, the drawn blocks alone) |
+| `sweeps/` | the configurations of `make crossings` (the macro, the drawn blocks alone) and of `make datasheet` |
 | `tests/` | known-answer tests, their cases, planted faults |
 | `doc/` | design notes, the design-review table, layout pictures |
