@@ -249,7 +249,8 @@ def pgood_plot(run, names, rise_samples, fall_samples, spread_corner, label):
         axis.plot([position], fall, "v", color=colour(corner), markersize=7)
         if corner == spread_corner:
             offsets = np.linspace(-0.15, 0.15, rise_samples.size) + position + 0.3
-            axis.plot(offsets, np.sort(rise_samples), ".", color="0.3", markersize=2.5)
+            axis.plot(offsets, np.sort(rise_samples), ".", color="0.3", markersize=2.5,
+                      label=f"{rise_samples.size} mismatch samples, sorted")
             axis.plot(offsets, np.sort(fall_samples), ".", color="0.3", markersize=2.5)
     axis.axhline(bound("pgood_rise"), color="tab:red", linestyle=":", linewidth=0.8,
                  label="rising, highest allowed")
