@@ -24,13 +24,18 @@ def rows():
     return found
 
 
-def pending_rows(path=ROOT / "signoff" / "pending"):
-    names = set()
-    for line in path.read_text().splitlines():
-        match = re.match(r"^kanrex:spec:(\S+)\s", line)
+def pending_reasons(path=ROOT / "signoff" / "pending"):
+    """{row: reason} for the macro's rows on the pending list."""
+    reasons = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^kanrex:spec:(\S+)\s+(.*\S)", line)
         if match:
-            names.add(match.group(1))
-    return names
+            reasons[match.group(1)] = match.group(2)
+    return reasons
+
+
+def pending_rows(path=ROOT / "signoff" / "pending"):
+    return set(pending_reasons(path))
 
 
 _CELL_BORDER = re.compile(r"(?<!\\)\|")
@@ -59,6 +64,16 @@ def read_table(path):
         if len(cells) != len(header):
             raise SystemExit(f"{path}: {len(cells)} cells where the header has {len(header)}: {line!r}")
         found[cells[0]].append(dict(zip(header, cells)))
+    return found
+
+
+def row_entries(table):
+    """{row name: its entry of read_table(), or None}; rows that share a text are taken in order."""
+    remaining = {text: list(entries) for text, entries in table.items()}
+    found = {}
+    for row in rows():
+        entries = remaining.get(row.get("about", row["name"])) or remaining.get(row["name"])
+        found[row["name"]] = entries.pop(0) if entries else None
     return found
 
 
@@ -108,9 +123,9 @@ def main(*folders):
     failed = []
     print("| Row | Limit | " + " | ".join(corners) + " | Status |")
     print("|---|---|" + "---|" * len(corners) + "---|")
+    entries = row_entries(table)
     for row in rows():
-        entries = table.get(row.get("about", row["name"])) or table.get(row["name"])
-        entry = entries.pop(0) if entries else None
+        entry = entries[row["name"]]
         if entry is None:
             status = "not run here"
         else:

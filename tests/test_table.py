@@ -80,3 +80,9 @@ def test_table_line_with_a_missing_cell_fails(tmp_path):
     write_run(tmp_path, [f"| {ILIM} | at most 0.2 | 0.06 | uA | tt_27c | met on the schematic |\n"], [])
     with pytest.raises(SystemExit):
         table.main(tmp_path)
+
+
+def test_pending_reasons(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("kanrex:spec:coldstart  at ss_0c VOUT is 0.79 V\nmodel  not built yet\n")
+    assert table.pending_reasons(listed) == {"coldstart": "at ss_0c VOUT is 0.79 V"}
