@@ -47,6 +47,7 @@ class Result:
     settled: bool
     remaining: float
     nodes: dict = field(repr=False, default_factory=dict)
+    pin_peak: float = float("nan")
 
     @property
     def pin_dbm(self):
@@ -84,10 +85,12 @@ def _ic_lines(nodes):
 class Bench:
     """One command bench's runs in its own folder, at the corner that signoff set."""
 
-    def __init__(self, name, rload=100e3):
+    def __init__(self, name, rload=100e3, fixture="fixture.inc"):
         self.folder, self.header, self.netlist = environment()
         self.name = name
         self.rload = rload
+        self.fixture = ROOT / "benches" / fixture
+        self.points_per_period = POINTS_PER_PERIOD
         self.count = 0
         self.log = open(self.folder / f"{name}.log", "a")
         (self.folder / ".spiceinit").write_text(
@@ -102,7 +105,7 @@ class Bench:
         frequency = BANDS[band]
         period = 1.0 / frequency
         stored = stored if stored is not None else duration
-        step = period / POINTS_PER_PERIOD
+        step = period / self.points_per_period
         lines = [
             f"* kanrex {self.name} run {run_name}",
             f".include {self.header}",
@@ -111,7 +114,7 @@ class Bench:
             f".param freq={frequency:g} pav_dbm={pav_dbm:.4f} band={band} "
             f"rload={rload or self.rload:g}",
             envelope or "Venv env 0 1",
-            f".include {ROOT / 'benches' / 'fixture.inc'}",
+            f".include {self.fixture}",
         ]
         if hold is not None:
             # Trapezoidal integration leaves an undamped step-to-step ring in the current of an
@@ -175,6 +178,8 @@ class Bench:
                              frequency, MEASURED_PERIODS)
         start, stop = rf.window(time, MEASURED_PERIODS, frequency)
         vout = rf.mean(time, vectors["v(vout)"], start, stop)
+        pin_peak = rf.differential_peak(time, vectors["v(rfp)"], vectors["v(rfn)"], frequency,
+                                        MEASURED_PERIODS)
         hold_a = 0.0
         if hold is not None:
             # Vhold's branch current flows from VOUT into the source.
@@ -189,10 +194,10 @@ class Bench:
         (self.folder / f"{run_name}.raw").unlink()
         (self.folder / f"{run_name}.nodes.raw").unlink()
         result = Result(run_name, band, pav_dbm, hold is not None, float(vout), delivered,
-                        port, float(hold_a), judged.settled, judged.remaining, nodes)
+                        port, float(hold_a), judged.settled, judged.remaining, nodes, pin_peak)
         self.note(f"{run_name}: band {band} pav {pav_dbm:.3f} dBm hold {hold} "
                   f"-> pin {rf.dbm(delivered) if delivered > 0 else float('nan'):.3f} dBm "
-                  f"vout {vout:.4f} V hold {hold_a * 1e6:.4f} uA settled {judged.settled} "
+                  f"pin peak {pin_peak:.4f} V vout {vout:.4f} V hold {hold_a * 1e6:.4f} uA settled {judged.settled} "
                   f"remaining {judged.remaining:.3g}")
         return result
 

@@ -55,6 +55,12 @@ def phasor(time, signal, frequency, periods):
     return 2.0 / step * np.trapezoid(clipped * kernel, clipped_time)
 
 
+def differential_peak(time, positive, negative, frequency, periods):
+    """Half the peak of the differential fundamental: each pin's swing in a balanced drive."""
+    return float(abs(phasor(time, positive, frequency, periods)
+                     - phasor(time, negative, frequency, periods)) / 2.0)
+
+
 def mean(time, signal, start, stop):
     clipped_time, clipped = _clip(np.asarray(time, float), np.asarray(signal, float),
                                   start, stop)
