@@ -4,18 +4,19 @@ CORNER := tt_27c
 PYTHON := python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
-BENCHES := main sens433 sens915 pce433 yield433 clamp coldstart ilim iq loop pgood s11
+BENCHES := main sens433 sens915 pce433 yield433 clamp coldstart ilim iq loop pgood s11 model
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/kanrex_*.tcl)
 CONFIGS := $(filter-out signoff/kanrex.limits.toml,$(wildcard signoff/kanrex*.toml))
 CROSSINGS := ss_70c,ff_0c,sf_27c,fs_27c,ss_0c_low,ff_70c_high
+OSDI := build/model/kanrex.osdi
 
-.PHONY: all table layout plots test pytest signoff crossings coldstart-power clean
+.PHONY: all table layout model plots test pytest signoff crossings coldstart-power model-sweeps clean
 
 all: table
 
 # every bench at one corner on all cores; a missed row is printed, a failed simulation stops make
-table: layout
+table: layout $(OSDI)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) \
 		--out build/typical || [ $$? -eq 1 ]
 	$(PYTHON) -m kanrex.table build/typical/spec
@@ -30,6 +31,14 @@ layout:
 		test -s build/layout/$$cell.gds || { echo "$$script wrote no GDS"; exit 1; }; \
 	done
 
+# Verilog-A model of the macro, compiled for ngspice
+model: $(OSDI)
+
+$(OSDI): model/kanrex.va
+	@command -v openvaf >/dev/null 2>&1 || { echo "openvaf is not on PATH: it compiles $<" >&2; exit 1; }
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # small pictures of the layouts for the documents
 plots: layout
 	for script in $(LAYOUTS); do \
@@ -37,11 +46,11 @@ plots: layout
 		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png; \
 	done
 
-pytest:
+pytest: $(OSDI)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the macro last
-signoff: layout
+signoff: layout $(OSDI)
 	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
 		signoff run $$config || exit 1; \
 	done
