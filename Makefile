@@ -77,5 +77,12 @@ coldstart-power: layout
 		|| [ $$? -eq 1 ]
 	$(PYTHON) -m kanrex.coldpower build/coldstart_power/spec
 
+# the model against power, load and frequency at three corners, beside the transistors' points,
+# outside CI; each model bench already runs three ngspice at once
+model-sweeps: layout $(OSDI)
+	signoff sim $(CONFIG) model --corner tt_27c,ss_0c,ff_70c --samples 0 -j 1 \
+		--out build/model_sweeps/runs || [ $$? -eq 1 ]
+	$(PYTHON) -m kanrex.model_sweeps build/model_sweeps/runs/spec/model build/model_sweeps
+
 clean:
 	rm -rf build
