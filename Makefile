@@ -4,14 +4,15 @@ CORNER := tt_27c
 PYTHON := python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
-BENCHES := ilim iq loop pgood main sens433 sens915 pce433 yield433 clamp coldstart s11
+BENCHES := ilim iq loop pgood model main sens433 sens915 pce433 yield433 clamp coldstart s11
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/kanrex_*.tcl)
 CONFIGS := $(filter-out signoff/kanrex.limits.toml,$(wildcard signoff/kanrex*.toml))
 CROSSINGS := ss_70c,ff_0c,sf_27c,fs_27c,ss_0c_low,ff_70c_high
+OSDI := build/model/kanrex.osdi
 
-.PHONY: all table layout plots test pytest signoff crossings coldstart-power datasheet \
-	datasheet-sweeps datasheet-text clean
+.PHONY: all table layout model plots test pytest signoff crossings coldstart-power model-sweeps \
+	datasheet datasheet-sweeps datasheet-text clean
 
 all: table
 
@@ -20,7 +21,7 @@ all: table
 TYPICAL := build/typical
 BAND_BENCHES := clamp coldstart s11
 
-table: layout
+table: layout $(OSDI)
 	rm -rf $(TYPICAL)
 	mkdir -p $(TYPICAL)
 	$(MAKE) --no-print-directory -j $(JOBS) --output-sync=line $(BENCHES:%=$(TYPICAL)/%/spec)
@@ -43,6 +44,14 @@ layout:
 		test -s build/layout/$$cell.gds || { echo "$$script wrote no GDS"; exit 1; }; \
 	done
 
+# Verilog-A model of the macro, compiled for ngspice
+model: $(OSDI)
+
+$(OSDI): model/kanrex.va
+	@command -v openvaf >/dev/null 2>&1 || { echo "openvaf is not on PATH: it compiles $<" >&2; exit 1; }
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # small pictures of the layouts for the documents
 plots: layout
 	for script in $(LAYOUTS); do \
@@ -50,11 +59,11 @@ plots: layout
 		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png; \
 	done
 
-pytest:
+pytest: $(OSDI)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the macro last
-signoff: layout
+signoff: layout $(OSDI)
 	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
 		signoff run $$config || exit 1; \
 	done
@@ -80,6 +89,13 @@ coldstart-power: layout
 		--at gap_run=0 --at pav_dbm=$(COLD_POWERS) -j $(JOBS) --out build/coldstart_power \
 		|| [ $$? -eq 1 ]
 	$(PYTHON) -m kanrex.coldpower build/coldstart_power/spec
+
+# the model against power, load and frequency at three corners, beside the transistors' points,
+# outside CI; each model bench already runs three ngspice at once
+model-sweeps: layout $(OSDI)
+	signoff sim $(CONFIG) model --corner tt_27c,ss_0c,ff_70c --samples 0 -j 1 \
+		--out build/model_sweeps/runs || [ $$? -eq 1 ]
+	$(PYTHON) -m kanrex.model_sweeps build/model_sweeps/runs/spec/model build/model_sweeps
 
 # the datasheet from a CI run's signoff folder: its sweeps outside CI, then doc/datasheet.py
 RUN ?= build/signoff/kanrex
