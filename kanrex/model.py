@@ -30,10 +30,15 @@ WARM_WINDOW = 0.4e-6
 RUN_DURATION = 1.0e-6
 RUN_WINDOW = 0.25e-6
 CONTINUATION = 0.8e-6
-CONTINUATIONS = 3
+CONTINUATIONS = 4
 HOLD_TOLERANCE = 0.5e-6
 
 SENS_GUESS_PEAK = 0.29
+# A warm run that drives almost nothing has not shown that its bias nodes moved (at ss_0c the
+# first one drove -0.01 uA and was judged settled), so it goes again at a larger swing.
+WARM_LEAST = 3e-6
+WARM_STEP = 0.03
+WARM_TRIES = 4
 # Fit swings as fractions of the estimated 1 V sensitivity swing, at VOUT held at 0.6 and 1.5 V.
 # They put the held runs near the load line of 100 kOhm (at tt_27c 6 to 20 uA at 0.6 V and 2 to
 # 17 uA at 1.5 V). 915 MHz runs cost twice as much, so that band gets one run a level and
@@ -150,6 +155,20 @@ def point(result, kind):
             "pin_dbm": result.pin_dbm, "current": result.hold_a, "name": result.name}
 
 
+def warm_up(blocks, band):
+    """A settled held run at 1 V that drives at least WARM_LEAST, from a fresh start."""
+    peak = SENS_GUESS_PEAK
+    nodes = start_nodes(fit.SENS_VOUT, band == 0)
+    for _ in range(WARM_TRIES):
+        result = blocks.held("warm", band, peak, fit.SENS_VOUT, nodes, WARM_DURATION,
+                             WARM_WINDOW)
+        if result.hold_a >= WARM_LEAST:
+            return result
+        peak += WARM_STEP
+        nodes = result.nodes
+    raise RunError(f"band {band}: {result.hold_a * 1e6:.3f} uA at 1 V from a {peak:.3f} V swing")
+
+
 def sens_swing(warm):
     """Swing for 10 uA into VOUT at 1 V, from the warm run and a typical log slope."""
     current = max(warm.hold_a, 0.5e-6)
@@ -239,10 +258,7 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         limiter = pool.submit(blocks.limiter)
         idle = pool.submit(blocks.idle)
-        warming = {band: pool.submit(blocks.held, "warm", band, SENS_GUESS_PEAK, fit.SENS_VOUT,
-                                     start_nodes(fit.SENS_VOUT, band == 0), WARM_DURATION,
-                                     WARM_WINDOW)
-                   for band in (0, 1)}
+        warming = {band: pool.submit(warm_up, blocks, band) for band in (0, 1)}
         jobs = []
         for band in (0, 1):
             warm[band] = warming[band].result()
@@ -256,6 +272,7 @@ def main():
         data["limiter"] = limiter.result()
         data["idle"] = idle.result()
     data["points"] += [point(run, "fit") for run in fit_runs]
+    (folder / "model_points.json").write_text(json.dumps(data, indent=1))
     bands, output, quality = fitted_parameters(data, temperature)
     parameters = fit.parameters_dict(bands, output)
     parameters.update(corner=data["corner"], temperature_c=temperature, **quality)

@@ -230,6 +230,8 @@ def _solve(design, target, weight):
 
 def _output_residual(values, peak, vout, core, frequency, band):
     vd, k, log_vx = values[0], values[1], values[2]
+    if not -30.0 < log_vx < 30.0 or not np.all(np.abs(values[3:]) < 200.0):
+        return np.full(peak.size, np.inf)
     r0 = np.exp(np.asarray(values[3:]))[band]
     model = core_current(BandParameters(1.0, 0.0, 1.0, vd, 1.0, k, math.exp(log_vx)), peak, vout,
                          frequency, frequency) / r0

@@ -481,6 +481,113 @@ low), as it does at ss_0c, and stays on the pending list as the coldstart row. T
 capacitor corners move the limiter and the detector little, because neither block has a resistor
 or a capacitor on its threshold path.
 
+## Model
+
+`model/kanrex.va` is a DC equivalent circuit of the macro. PIN carries the delivered power in dBm,
+FREQ the frequency in MHz and BAND the band state, all as voltages, and the load is whatever the
+deck puts on VOUT. OpenVAF compiles it to `build/model/kanrex.osdi` (`make model`), and
+`python3 -m kanrex.model` (bench `model` in `signoff/kanrex.toml`) fits it at each corner and prints
+its rows. The same equations are in `kanrex/measure/fit.py`, where the fit runs, and the bench
+stops if the compiled model and the Python equations differ by more than 2 mV.
+
+### Equations as built
+
+With Vp the swing a pin (half the differential fundamental), P the delivered power and V0 = 0.3 V:
+
+| Part | Equation | Fitted |
+|---|---|---|
+| Pins | P = Vp^2 / (2 Rin) + pump Vp Icore+, Rin = rin (V0/Vp)^a | rin per band, a and pump shared |
+| Open circuit | Voc = 3 (2 Vp - vd) | vd shared |
+| Pump resistance | Rout = r0 (V0/Vp)^k fband/f | r0 per band, k shared |
+| Core current | Icore = vx/Rout (exp((Voc - VOUT)/vx) - 1) | vx shared |
+| Limiter | Ilim = 1 uA exp((VOUT - vk)/(n Vt)) | vk, n |
+| Idle blocks | Iq = gq VOUT | gq |
+| Output | I = Icore - Ilim - Iq | |
+
+Icore+ is the core current where it flows out, smoothed through zero. Two equations go beyond a
+plain charge pump because the transistors demanded it. Rin alone could not hold the block runs:
+at tt_27c and 433 MHz a swing of 0.307 V a pin took -10.17 dBm with VOUT held at 0.6 V and
+-16.36 dBm at 1.5 V, so the pump's own share (pump Vp per unit of core current, 5.0 fitted against
+6 for ideal narrow conduction) is split from the shunt loss of bank and bias network. The core's
+current also rises faster than linearly with its headroom, because the switches conduct below
+threshold, so it is exponential in the headroom with slope 1/Rout at open circuit. A large vx gives
+back (Voc - VOUT)/Rout. The core's law is shared by both bands and only rin and r0 are per band,
+because 915 MHz runs cost twice as much and that band gets two fit runs. In the Verilog-A file the
+swing is solved inside the model by bracketed Newton steps on ln(Vp/V0).
+
+### Block runs and fit
+
+The five leaves are driven at their pins from 10 Ohm a side (`benches/drive.inc`) with no tank,
+VOUT held through 10 Ohm, 20 points a period (held current within 0.2% of 30 points at tt_27c).
+Delivered power and swing come from the fundamentals as in `kanrex/deck.py`, and each held run is
+judged to 0.5 uA of output current. Each band first gets a warm run at 1 V from the usual start
+nodes (VG at 1.4 V at 433 MHz), 3 us long, repeated 30 mV higher until it drives 3 uA or more.
+Every other run starts from that band's warm nodes moved to its VOUT and lasts 1 us, continued by
+0.8 us until settled. The fit runs sit at 0.6 and 1.5 V at swings that put them near the 100 kOhm
+load line (433 MHz two a level, 915 MHz one). The limiter's current comes from a .dc of the
+limiter alone, fitted in log current between 0.3 and 300 uA above its low-VOUT hump, and the idle
+current from a 60 us transient of the macro with VOUT held at 0.6, 1.0 and 1.5 V and no RF.
+The fit is Levenberg-Marquardt on the core's current from a grid start, with r0, rin and pump
+linear. Parameters and every run's point are written to `model_parameters.json` and
+`model_points.json` in the bench's run folder.
+
+The transistors' 1 V sensitivity is interpolated between held runs at 1 V (the warm run and one
+placed by a typical log slope, a third if those two do not bracket 10 uA), which the fit never
+sees. The model's comes from a .dc of PIN from -25 to 0 dBm into 100 kOhm. The VOUT error row
+takes the model's VOUT at the transistors' 1 V points of both bands and at a held run at 1.3 V at
+433 MHz, moved to its VOUT into 100 kOhm along the model's output conductance.
+
+### What failed on the way
+
+**Held runs from a cold bias looked settled.** The first fit runs (1.5 us from the usual start
+nodes) read -0.09 uA at 0.6 V and 0.26 V a pin, judged settled because nothing had moved yet. A
+6 us run at 1 V showed the bias network needing about 3 us to build up from rest (0.24 uA at
+0.5 us, 11.16 uA at 4 us and later). From a settled run, a step of swing or of VOUT settles within
+about 1 us, so every run now starts from a settled warm run of its band. At ss_0c the first warm
+run at 0.29 V drove -0.01 uA and looked settled too, so a warm run must drive 3 uA.
+
+**915 MHz runs from the 433 MHz warm nodes drifted for microseconds.** The bias references settle
+at other levels at 915 MHz (8.14, 6.56 then 5.78 uA in three continuations at 0.6 V), so each band
+has its own warm run.
+
+**Power-law Rout with Voc = 3 (2 Vp - Vd) did not fit.** Fitted per band to six held runs at
+tt_27c (0.6 and 1.5 V, three swings each, schematic bank), the plain law read 14.66 uA for a run
+that drove 20.46 uA at 0.6 V. The exponential-headroom law and an EKV law fitted those runs within
+about 4%, and a log-diode switch with series resistance did as well on a wider set of runs, but
+all of them read low at the held-out 1 V runs (by 28%, 30% and 16%). The law as built fits its six
+runs to 4.4% rms of current and reads about 30% low at 1 V, which is what the VOUT error row shows.
+
+**An internal node for the swing diverged.** ngspice's Newton steps from 0 V took the swing to
+10^-7 V and back to 750 V, and the operating point failed. Plain Newton steps inside the model
+then cycled between two values where the limited exponential turns linear. The swing is solved
+in the model inside a shrinking bracket. FREQ also reads 0 V on Newton's first pass, which made
+Rout infinite and every value NaN, so the frequency is floored at 1 MHz.
+
+### Figures
+
+Each figure is from the model bench (`signoff sim signoff/kanrex.toml model --corner CORNER`),
+with the rectifier core and bias network extracted and the other leaves as schematics. Core time
+is ngspice's transient analysis time summed over the bench's runs, three at a time, on a shared
+machine.
+
+| Corner | sens_error_db | pce25_span_db | vout_error_mv | 433 MHz model / transistors (dBm) | 915 MHz model / transistors (dBm) | Core s | Wall s |
+|---|---|---|---|---|---|---|---|
+TABLE_ROWS
+
+The model's PCE span misses the specification's 8 dB at tt_27c because the transistors do: the
+held run on the load line at 0.6 V (6.0 uA at -17.62 dBm, tt_27c) is at 20.8% PCE, the 1 V point
+at -15.19 dBm at 33%, and above the limiter's knee (1.55 V fitted) PCE falls below 25% near
+-10.2 dBm. The span therefore comes out near 6.7 dB whatever the fit.
+
+With the planted stage-2 gate swap (`tests/faults/rect_stage2_gates_swapped.patch`, applied to a
+copy with `make layout`) the bench at tt_27c gave sens_error_db 5.01 (433 MHz model -11.40 against
+transistors -14.24 dBm, 915 MHz -10.59 against -15.60 dBm), against 0.48 without it, so
+model_agree fails. Its span fell to 0.30 dB and its VOUT error rose to 416 mV. The fitted model of
+the broken macro peaks at 344% PCE: its law cannot describe a stage that conducts in the wrong
+half-cycle, which is what the fault is meant to expose.
+
+FAULT_NOTE
+
 ## Limits still missed
 
 **pce433 (at least 40% at every corner).** Each attempt was measured in the whole macro at tt_27c
@@ -527,3 +634,17 @@ at ss_0c. `make coldstart-power` on the same commit swept the available power at
 steps: from every node at 0 V the macro reaches 1 V within 10 us from -10.5 dBm at tt_27c, -8.0 dBm
 at ss_0c and -11.5 dBm at ff_70c, against a tuned 1 V sensitivity of -12.72, -11.34 and -12.62 dBm
 available (sens433 in the same CI run), gaps of 2.2, 3.3 and 1.1 dB.
+
+**model_span (at least 8 dB at tt_27c).** Each attempt is a fit at tt_27c with the rectifier core
+and bias network extracted:
+
+| Attempt | Change | Span |
+|---|---|---|
+| 1 | exponential-headroom law fitted per band to twelve held runs at 0.27 to 0.35 V a pin, mostly above the load line, Python equations | 8.74 dB, reading 23% low at the held-out 1 V run |
+| 2 | fit runs moved onto the 100 kOhm load line, the same law fitted per band to three runs a level, Python equations | not taken further: 28% low at 1 V |
+| 3 | law shared by both bands, two fit runs a level at 433 MHz and one at 915 MHz, Verilog-A model (bench as built) | 6.67 dB |
+
+The first attempt's span came from low-power runs far from where the macro operates into
+100 kOhm. Once the fit sits on the load line, the model follows the transistors, whose held run
+at 0.6 V and 6.0 uA (-17.62 dBm) is at 20.8% PCE. The span is set by the circuit's PCE below
+-16 dBm and by the limiter's knee, not by the model.
