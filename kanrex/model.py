@@ -44,8 +44,14 @@ WARM_TRIES = 4
 # 17 uA at 1.5 V). 915 MHz runs cost twice as much, so that band gets one run a level and
 # shares the core's law with 433 MHz.
 FIT_SWINGS = {0: {0.6: (0.87, 0.97), 1.5: (1.10, 1.26)}, 1: {0.6: (0.92,), 1.5: (1.18,)}}
+FIT_TOP = 1.5
 CURRENT_SLOPE = 36.5
 HELD_OUT = {0: (1.3,)}
+# The upper fit level and the held-out level stay below the limiter's knee: at ff_70c the limiter
+# sank 0.8 mA at 1.5 V, and the core's current under it could not be read.
+LIMITER_CEILING = 1e-6
+KNEE_MARGIN = 0.05
+HELD_OUT_MARGIN = 0.1
 LIMITER_STEP = 2e-3
 IDLE_VOUTS = (0.6, 1.0, 1.5)
 IDLE_STEP = 20e-6
@@ -155,6 +161,18 @@ def point(result, kind):
             "pin_dbm": result.pin_dbm, "current": result.hold_a, "name": result.name}
 
 
+def below_knee(limiter):
+    """Highest VOUT that the held runs may use: KNEE_MARGIN under the lowest VOUT from which the
+    limiter alone draws LIMITER_CEILING or more all the way up its sweep."""
+    vout = np.asarray(limiter["vout"])
+    current = np.asarray(limiter["current"])
+    under = np.nonzero(current < LIMITER_CEILING)[0]
+    if under.size == 0:
+        raise RunError("the limiter draws 1 uA or more over its whole sweep")
+    knee = vout[under[-1] + 1] if under[-1] + 1 < vout.size else vout[-1]
+    return float(knee) - KNEE_MARGIN
+
+
 def warm_up(blocks, band):
     """A settled held run at 1 V that drives at least WARM_LEAST, from a fresh start."""
     peak = SENS_GUESS_PEAK
@@ -217,7 +235,7 @@ def equivalent_sweep(bench, name, bands, output, temperature, loads, sweep, pin_
 
 def fitted_parameters(data, temperature):
     vk, n = fit.fit_limiter(data["limiter"], temperature)
-    gq = fit.fit_quiescent(data["idle"], vk, n, temperature)
+    gq = fit.fit_quiescent(data["idle"], data["limiter"])
     output = fit.OutputParameters(vk, n, gq)
     runs = [entry for entry in data["points"] if entry["kind"] == "fit"]
     columns = {"band": [entry["band"] for entry in runs],
@@ -259,17 +277,20 @@ def main():
         limiter = pool.submit(blocks.limiter)
         idle = pool.submit(blocks.idle)
         warming = {band: pool.submit(warm_up, blocks, band) for band in (0, 1)}
+        data["limiter"] = limiter.result()
+        ceiling = below_knee(data["limiter"])
+        data["upper_vout"] = min(FIT_TOP, ceiling)
         jobs = []
         for band in (0, 1):
             warm[band] = warming[band].result()
             sens_runs[band].append(warm[band])
             swing = sens_swing(warm[band])
             for vout, shares in FIT_SWINGS[band].items():
+                level = min(vout, ceiling)
                 for share in shares:
-                    jobs.append(pool.submit(blocks.held, "fit", band, share * swing, vout,
-                                            scale_rails(warm[band].nodes, vout)))
+                    jobs.append(pool.submit(blocks.held, "fit", band, share * swing, level,
+                                            scale_rails(warm[band].nodes, level)))
         fit_runs = [job.result() for job in jobs]
-        data["limiter"] = limiter.result()
         data["idle"] = idle.result()
     data["points"] += [point(run, "fit") for run in fit_runs]
     (folder / "model_points.json").write_text(json.dumps(data, indent=1))
@@ -290,6 +311,7 @@ def main():
         held_out = []
         for band, levels in HELD_OUT.items():
             for vout in levels:
+                vout = min(vout, data["upper_vout"] - HELD_OUT_MARGIN)
                 peak = fit.swing_for(bands[band], output, vout, vout / fit.RLOAD,
                                      frequency(band), frequency(band), temperature)
                 held_out.append(pool.submit(blocks.held, "check", band, peak, vout,

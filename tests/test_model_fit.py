@@ -104,11 +104,15 @@ def test_limiter_fit_skips_the_low_hump():
     assert n == pytest.approx(0.5, rel=1e-2)
 
 
-def test_quiescent_conductance():
-    vout = np.array([0.6, 1.0, 1.5])
+def test_quiescent_conductance_below_the_knee():
+    sweep = np.arange(0.0, 1.95, 0.01)
+    limiter = {"vout": sweep, "current": fit.limiter_current(OUTPUT, sweep, TEMPERATURE)}
+    vout = np.array([0.6, 1.0, 1.5, 1.7])
     current = 0.3e-6 * vout + fit.limiter_current(OUTPUT, vout, TEMPERATURE)
-    assert fit.fit_quiescent({"vout": vout, "current": current}, OUTPUT.vk, OUTPUT.n,
-                             TEMPERATURE) == pytest.approx(0.3e-6, rel=1e-6)
+    assert fit.fit_quiescent({"vout": vout, "current": current}, limiter) == pytest.approx(
+        0.3e-6, rel=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.fit_quiescent({"vout": [1.7], "current": [1e-3]}, limiter)
 
 
 # model
@@ -250,3 +254,16 @@ def test_verilog_a_model_follows_its_equations(tmp_path, monkeypatch):
             expected = fit.free_vout(bands[band], OUTPUT, rf.watts(pin), rload, frequency,
                                      frequency, TEMPERATURE)
             assert swept[int(pin + 25)] == pytest.approx(expected, abs=1e-4), (pin, band)
+
+
+def test_held_runs_stay_below_the_knee_not_the_hump():
+    from kanrex.model import KNEE_MARGIN, below_knee
+
+    # 1 uA is reached at 1.555 V, so the first sweep point at or above it is 1.56 V
+    vout = np.arange(0.0, 1.95, 0.01)
+    knee = fit.OutputParameters(vk=1.555, n=0.5, gq=0.0)
+    hump = 2e-6 * np.exp(-((vout - 0.6) / 0.05) ** 2)
+    current = fit.limiter_current(knee, vout, TEMPERATURE) + hump
+    assert below_knee({"vout": vout, "current": current}) == pytest.approx(1.56 - KNEE_MARGIN)
+    with pytest.raises(Exception):
+        below_knee({"vout": vout, "current": np.full(vout.size, 1e-3)})

@@ -210,12 +210,17 @@ def fit_limiter(columns, temperature_c):
     return -intercept / slope, 1.0 / (slope * thermal_voltage(temperature_c))
 
 
-def fit_quiescent(columns, limiter_vk, limiter_n, temperature_c):
-    """Conductance of the idle blocks: idle current less the fitted limiter, through the origin."""
-    vout, current = checked(columns, ["vout", "current"], 2)
-    partial = OutputParameters(limiter_vk, limiter_n, 0.0)
-    rest = current - limiter_current(partial, vout, temperature_c)
-    return float(np.dot(vout, rest) / np.dot(vout, vout))
+def fit_quiescent(idle, limiter):
+    """Conductance of the idle blocks through the origin: the macro's idle current less the
+    limiter's own sweep, at the idle levels where the limiter draws under 1 uA."""
+    vout, current = checked(idle, ["vout", "current"], 1)
+    sweep_vout, sweep_current = checked(limiter, ["vout", "current"], 3)
+    alone = np.interp(vout, sweep_vout, sweep_current)
+    kept = alone < 1e-6
+    if not np.any(kept):
+        raise FitError("no idle level sits below the limiter's knee")
+    rest = current[kept] - alone[kept]
+    return float(np.dot(vout[kept], rest) / np.dot(vout[kept], vout[kept]))
 
 
 # core
