@@ -18,11 +18,12 @@ XR5 c4 VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218
 * chain node holds
 * While VOUT rises below the chain's threshold, the thick-oxide model pushes charge into the
 * floating chain nodes and drives them up to 4 V (a 7 us ramp to 1.69 V at tt_27c), past the
-* stress limit. About 30 fF on each node keeps them within a few hundred mV.
-XCc1 c1 GND sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCc2 c2 GND sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCc3 c3 GND sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCc4 c4 GND sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* stress limit. About 10 fF on each node keeps them under 0.42 V. With 30 fF the chain answered too
+* slowly and the clamp ring came back.
+XCc1 c1 GND sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCc2 c2 GND sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCc3 c3 GND sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCc4 c4 GND sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * reference mirror, repeated units so that the 1:1 ratio holds at every PMOS corner
 XMI0 rd rd VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ five units in, the ratio sets the knee
