@@ -2,7 +2,7 @@
 
 CSV columns: corner, band, freq_hz, rload_ohm, pin_dbm, vout_v, pce_pct, source (model or transistors)
 
-python3 -m kanrex.model_sweeps RUNS OUT, RUNS holding one model-bench folder a corner
+python3 -m kanrex.model_sweeps RUNS OUT [CORNER,...], RUNS holding one model-bench folder a corner
 """
 
 import csv
@@ -114,15 +114,16 @@ def corner_sweeps(corner, folder, out, writer, report):
 
 
 def main(arguments):
-    if len(arguments) != 2:
+    if len(arguments) not in (2, 3):
         raise SystemExit(__doc__)
     runs, out = Path(arguments[0]), Path(arguments[1])
+    corners = arguments[2].split(",") if len(arguments) == 3 else CORNERS
     out.mkdir(parents=True, exist_ok=True)
     report = []
     with open(out / "sweeps.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
-        for corner in CORNERS:
+        for corner in corners:
             corner_sweeps(corner, runs / corner, out, writer, report)
     (out / "summary.txt").write_text("\n".join(report) + "\n")
     print("\n".join(report))
