@@ -572,7 +572,21 @@ machine.
 
 | Corner | sens_error_db | pce25_span_db | vout_error_mv | 433 MHz model / transistors (dBm) | 915 MHz model / transistors (dBm) | Core s | Wall s |
 |---|---|---|---|---|---|---|---|
-TABLE_ROWS
+| tt_27c | 0.49 | 6.68 | 74.4 | -14.84 / -15.20 | -15.71 / -16.20 | 995 | 513 |
+| ss_0c | none | none | none | | | 936 before it stopped | 541 |
+| ff_70c | 0.41 | 5.20 | 55.6 | -14.46 / -14.87 | -15.05 / -15.38 | 665 | 303 |
+
+These come from commit 2d5a5a5 at tt_27c and ff_70c. At ss_0c the bench stopped with an error on
+commit 063e682, because a fit run at 0.6 V and 433 MHz was still falling after four continuations
+(11.82, 9.83, 8.53, 7.64 and 7.02 uA): at ss_0c the bias references take about 2 us to follow a
+step from the 1 V warm run down to 0.6 V and a 19% smaller swing. The bench fails there, as it
+must, and gives no ss_0c figure. Longer runs would settle it but would take the bench over its
+1,200 core-seconds.
+
+The transistors' 1 V sensitivity from these no-tank runs sits 0.03 dB below the sens433 bench with
+the tank at tt_27c (-15.17 dBm in the CI run of fc02a32), and a held run with the tank at 1 V
+(-12.72 dBm available, 6 us) took 10.03 uA at -15.17 dBm, against 11.16 uA at -14.86 dBm with no
+tank and nearly the same swing.
 
 The model's PCE span misses the specification's 8 dB at tt_27c because the transistors do: the
 held run on the load line at 0.6 V (6.0 uA at -17.62 dBm, tt_27c) is at 20.8% PCE, the 1 V point
@@ -580,13 +594,25 @@ at -15.19 dBm at 33%, and above the limiter's knee (1.55 V fitted) PCE falls bel
 -10.2 dBm. The span therefore comes out near 6.7 dB whatever the fit.
 
 With the planted stage-2 gate swap (`tests/faults/rect_stage2_gates_swapped.patch`, applied to a
-copy with `make layout`) the bench at tt_27c gave sens_error_db 5.01 (433 MHz model -11.40 against
-transistors -14.24 dBm, 915 MHz -10.59 against -15.60 dBm), against 0.48 without it, so
-model_agree fails. Its span fell to 0.30 dB and its VOUT error rose to 416 mV. The fitted model of
-the broken macro peaks at 344% PCE: its law cannot describe a stage that conducts in the wrong
-half-cycle, which is what the fault is meant to expose.
+copy of commit 2d5a5a5 with `make layout`, then the model bench at tt_27c) the transistors need
+-13.13 dBm (433 MHz) and -13.73 dBm (915 MHz) for 1 V, and the model -11.97 and -11.50 dBm, so
+sens_error_db is 2.23 against 0.49 without the fault and model_agree fails. The span falls to
+0 dB (peak PCE 17.0%), the VOUT error rises to 199 mV, and the run took 1,090 core-seconds and
+603 s. The fitted law cannot describe a stage that conducts in the wrong half-cycle, which is
+what the fault is meant to expose.
 
-FAULT_NOTE
+### Sweeps
+
+`make model-sweeps` reruns the model bench at the three corners and writes
+`build/model_sweeps/sweeps.csv` and `summary.txt`. Because ss_0c gives no parameters yet, the
+sweep script was run on the bench folders of the tt_27c and ff_70c runs above
+(`python3 -m kanrex.model_sweeps RUNS build/model_sweeps tt_27c,ff_70c`). Every transistor point
+is a held run moved to its VOUT into 100 kOhm along the model's output conductance, which is an
+extrapolation for the fit runs held at 0.6 and 1.5 V. At both corners the model's VOUT stays within
+0.6 dB of the transistors' in power at every 1 V and 1.3 V point, but sits 33 to 87 mV low there,
+so the model leaves 50 mV at 8 of 13 points at tt_27c and 5 of 12 at ff_70c. It leaves 1 dB at one
+point (ff_70c, a 0.6 V fit run moved to 1.22 V, 1.80 dB), where the move itself is the larger
+error.
 
 ## Limits still missed
 
@@ -642,7 +668,7 @@ and bias network extracted:
 |---|---|---|
 | 1 | exponential-headroom law fitted per band to twelve held runs at 0.27 to 0.35 V a pin, mostly above the load line, Python equations | 8.74 dB, reading 23% low at the held-out 1 V run |
 | 2 | fit runs moved onto the 100 kOhm load line, the same law fitted per band to three runs a level, Python equations | not taken further: 28% low at 1 V |
-| 3 | law shared by both bands, two fit runs a level at 433 MHz and one at 915 MHz, Verilog-A model (bench as built) | 6.67 dB |
+| 3 | law shared by both bands, two fit runs a level at 433 MHz and one at 915 MHz, Verilog-A model (bench as built, commit 2d5a5a5) | 6.68 dB |
 
 The first attempt's span came from low-power runs far from where the macro operates into
 100 kOhm. Once the fit sits on the load line, the model follows the transistors, whose held run
