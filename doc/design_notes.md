@@ -524,7 +524,9 @@ judged to 0.5 uA of output current. Each band first gets a warm run at 1 V from 
 nodes (VG at 1.4 V at 433 MHz), 3 us long, repeated 30 mV higher until it drives 3 uA or more.
 Every other run starts from that band's warm nodes moved to its VOUT and lasts 1 us, continued by
 0.8 us until settled. The fit runs sit at 0.6 and 1.5 V at swings that put them near the 100 kOhm
-load line (433 MHz two a level, 915 MHz one). The limiter's current comes from a .dc of the
+load line (433 MHz two a level, 915 MHz one). The upper level and the 1.3 V held-out run stay
+50 mV and 150 mV under the VOUT from which the limiter alone draws 1 uA, so at ff_70c they sit at
+1.276 and 1.176 V. The limiter's current comes from a .dc of the
 limiter alone, fitted in log current between 0.3 and 300 uA above its low-VOUT hump, and the idle
 current from a 60 us transient of the macro with VOUT held at 0.6, 1.0 and 1.5 V and no RF.
 The fit is Levenberg-Marquardt on the core's current from a grid start, with r0, rin and pump
