@@ -10,13 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from .deck import figure
-from .measure import pgood, step
+from .measure import pgood, settle
 from .measure.raw import RawFileError, read_raw
-from .measure.rf import MeasureError
-from .netlist import mos_devices, parameter, read_deck
+from .netlist import mos_devices, read_deck
 
 STRESS_SETTLE_WINDOW = 2e-6
-STEP_TOLERANCE = 0.1e-3
 
 
 def folder():
@@ -42,16 +40,10 @@ def stress():
     time = vectors["time"]
     vout = node(vectors, "vout")
     period = 1 / (915e6 if float(os.environ.get("SIGNOFF_BAND", "0")) > 0.5 else 433e6)
-    deck = read_deck(here / "run.sp")
-    try:
-        step_time = parameter(deck, "step_time")
-    except ValueError as error:
-        raise SystemExit(str(error)) from None
-
-    # The power step comes only once the clamp has settled, and both levels are judged to
-    # 0.1 mV because the step moves a clamped VOUT by a few mV.
-    response = step.judge(time, vout, period, step_time, STRESS_SETTLE_WINDOW, STEP_TOLERANCE)
-    devices = mos_devices(deck)
+    judged = settle.judge(time, vout, period, STRESS_SETTLE_WINDOW, 2e-3)
+    if not judged.settled:
+        raise SystemExit(f"VOUT has not settled: {judged.remaining:.3g} V still to come")
+    devices = mos_devices(read_deck(here / "run.sp"))
     if not devices:
         raise SystemExit("no MOS device found in the deck")
     zero = np.zeros_like(time)
@@ -70,13 +62,7 @@ def stress():
         for key, (peak, name) in worst.items():
             report.write(f"{key} {peak:.4f} V at {name}\n")
     figure("vout_v", float(np.max(vout)))
-    figure("final_v", response.before)
-    figure("step_mv", 1e3 * response.change)
-    figure("overshoot_mv", 1e3 * response.overshoot)
-    if response.resolved:
-        figure("overshoot_pct", response.overshoot_pct)
-    figure("peak_ratio", response.peak_ratio)
-    figure("ring_index", response.ring_index)
+    figure("final_v", judged.final)
     figure("vgs_v", worst["vgs"][0])
     figure("vgd_v", worst["vgd"][0])
     figure("vds_v", worst["vds"][0])
@@ -103,5 +89,5 @@ if __name__ == "__main__":
         {"stress": stress, "pgood": detector}[sys.argv[1]]()
     except (KeyError, IndexError):
         raise SystemExit(__doc__)
-    except (RawFileError, MeasureError) as error:
+    except RawFileError as error:
         raise SystemExit(f"post failed: {error}")

@@ -130,10 +130,102 @@ corners, but every version so far breaks another row:
 | v18 | same as v17 | | | | holds on the chain's mid-nodes. VOUT cycles between 1.49 and 1.89 V every 3.3 us |
 | v19 | 0.094 / 1.619 | 0.055 / 1.718 | 0.171 / 1.497 | 0.148 / 1.549 | chain of five at twice the current, 2:1 mirror, XP4 halved. ilim met at all nine corners, clamp_loop 96 deg or more, iq 0.231 uA, clamp at ss_0c 433 MHz 1.824 V, but at 915 MHz VOUT still rings by 5 mV after 10 us, so the run never settles |
 
-The limiter stays at v13, and the sf_27c case stays a row of `signoff/kanrex_crossings.toml` on
-the pending list. The next step is to keep part of the PMOS reference for its fast response and add
-the NMOS chain through the mirror (a hand estimate gives a ratio at 1.3 V of 0.71 at sf_27c and 0.67
-at ff_70c), then damp the ring near 0.7 MHz.
+The NMOS chain closes the window, so we kept it and looked for the ring instead. Each version
+below was first swept for its DC window on the limiter alone (a slow VOUT ramp from 1.1 to 2.05 V
+over 1 ms, which gives the same figures as a DC sweep without its false solutions) and then stepped
+in a scratch run of the limiter alone, fed from 8 kOhm, 20 pF and 1 MOhm, with its source voltage
+stepped down by 1%. That scratch run, not clamp_loop, was our quick check of the ring: it gives
+v13 a peak ratio of 0.20 and a period of 1.4 us, as the macro's clamp run at ss_0c shows. Ring
+figures are the step judge's peak ratio (1/18 or less holds); "0.02" means that the next peak of
+the same sign stayed under 2% of the largest excursion.
+
+| Version | tt I(1.3 V) / V(0.5 mA) | ss_0c | ff_70c | sf_27c | Change and result |
+|---|---|---|---|---|---|
+| v20a | 0.093 / 1.555 | 0.052 / 1.628 | 0.172 / 1.463 | 0.157 / 1.500 | v19's chain of five, XM1 0.42/20, 3:2 mirror of w=1 l=2 units. Knee 0.1 V low |
+| v20b | 0.094 / 1.755 | 0.054 / 1.850 | 0.173 / 1.632 | 0.159 / 1.680 | 3:3 mirror. Knee 0.1 V high |
+| v20c | 0.094 / 1.628 | 0.054 / 1.709 | 0.173 / 1.525 | 0.160 / 1.567 | 5:4 mirror. The clamp run from 0 V stops at its first time point ("timestep too small") with XM1 at l=20 (also 19.5), and starts at l=16 |
+| v20e | 0.097 / 1.626 | 0.055 / 1.715 | 0.181 / 1.512 | 0.166 / 1.555 | XM1 0.42/16, 5:5 mirror. clamp_loop 82 deg or more, iq 0.231 uA at tt_27c. Clamp at ss_0c, 433 MHz, extracted blocks: peak 1.861 V, and the ring after the start had not settled to 0.1 mV by 14 us. Scratch step: 0.22 |
+| v20e, Cff 3 pF | same | | | | scratch step 0.21 with a slower ring. On a 0.1 V/us ramp at ss_0c the limiter then sinks 149 uA at 0.8 to 1 V |
+| v20e, Cff 0.5 pF, XP4 halved | same | | | | scratch step 0.29, faster ring |
+| v20e, XP4 halved | 0.097 / 1.664 | 0.055 / 1.739 | 0.181 / 1.572 | | scratch step 0.11 at ss_0c |
+| v20e, XP4 quartered | 0.097 / 1.739 | 0.055 / 1.788 | 0.181 / 1.676 | 0.166 / 1.766 | scratch step 0.05 at ss_0c but 0.08 at tt_27c, and a softer knee (1.903 V at sf_27c with a gain of 12) |
+| v20e, 2 pF from the shunt gate to GND | same | | | | scratch step 0.12 to 0.41, and 0.06 to 0.42 with XP4 halved |
+| v21 | same as v20e | | | | 150 kOhm in series with Cff: scratch step 0.02 to 0.03 at every corner, but clamp_loop 18 to 44 deg, because at 1.9 V the shunt mirror's diode (about 0.3 mS) swamps the resistor and the fast path is lost near the 10 MHz crossover. A 0.13 or 0.3 pF MIM beside the resistor did not help (12 to 21 deg at ss_0c) |
+| v22 | same as v20e, XP4 halved | | | | XP4 halved, 80 kOhm: clamp_loop 57 deg or more at the three corners but 38 deg at sf_27c; with 65 kOhm 51 deg or more at all nine, 55 kOhm scratch step 0.08 to 0.10 at ff_70c and sf_27c |
+| v23 | 0.097 / 1.664 | 0.055 / 1.739 | 0.181 / 1.572 | 0.166 / 1.630 | v22 with 65 kOhm and 4 x 4 um MIM holds (about 30 fF) on the chain nodes (below). clamp_loop 92 deg or more at all nine corners, but clamp at ss_0c (extracted blocks) gave a peak ratio of 0.14 at both bands (clamp_step 2.54 and 2.58), and at tt_27c, 915 MHz, the clamp had not settled before the step. The holds slow the chain, which sits inside the loop: scratch step 0.13 to 0.17 at ss_0c |
+| v24 (cell) | same as v23 | | | | 2 x 2 um holds (about 10 fF): chain nodes under 0.42 V in the start-up ramp, clamp_loop 73 deg or more at all nine corners, scratch step 0.02 to 0.04 at tt_27c and ss_0c, 0.08 to 0.09 at ff_70c and sf_27c from 30 kOhm |
+
+**The ring comes from the limiter, not from the rectifier's bias network.** With the limiter
+removed, VOUT held at 1.713 V through 10 Ohm and the macro at 0 dBm, ss_0c, 433 MHz (extracted
+blocks), a 2 mV step of the held voltage moved the macro's output current by 0.25 uA within
+0.1 us and then not at all, so the rectifier answers as 8 kOhm with no slow part. The limiter
+alone, fed from 8 kOhm, rings as the macro does. Its comparator path integrates above about
+100 kHz, so the limiter looks inductive (50 to 140 uH at the clamp current) between 0.1 and 1.5 MHz,
+while below the shunt gate's own corner the 1 pF feedforward looks like 200 pF, the mirror ratio
+times Cff. The two ring near 0.7 MHz. clamp_loop does not see it, because it clamps at 1.9 V with
+3 to 4 mA in the shunt, where the shunt gate's corner is far higher. A resistor in series with Cff
+turns the feedforward into a conductance of about 200 / Rff above 1 / (2 pi Rff Cff), which damps
+the ring, and halving XP4 lowers the integrator's gain, which damps it too. Both are needed: the
+resistor alone, large enough to damp, costs the shunt loop its margin at 1.9 V.
+
+**The thick-oxide chain nodes rose to 4 V during start-up (v22).** On a 7 us ramp of VOUT from 0
+to 1.69 V at tt_27c, while VOUT is still under the chain's threshold, the model pushed the floating
+chain nodes up one after the other (c4 at 3.0 V when VOUT was 0.69 V, c2 at 4.4 V at 1.04 V), and
+the clamp run at tt_27c, 433 MHz, printed 4.66 V of drain-source stress at XR4. Gear integration
+and a tolerance of 1e-5 gave the same, so it is the model's charge, not the integration. A 4 x 4 um
+MIM (about 30 fF) on each chain node kept them under 0.4 V in the same ramp (v23), but slowed the
+chain enough to bring the ring back. A 2 x 2 um MIM (about 10 fF) keeps them under 0.42 V, also
+with a 1 us edge to 1.8 V (v24).
+
+**The feedforward capacitor loads a rising VOUT (open).** On a VOUT ramp of 0.1 V/us, the rate of
+a cold start, the limiter alone at ss_0c sinks 26 uA at 0.7 V and 61 to 67 uA between 0.9 and 1.0 V
+(v13 and v23 alike, 27 nA with Cff removed), because Cff drives its current into the shunt
+mirror's diode and the shunt copies it 200 times. This loads the cold start at ss_0c, which is
+still missed, and it is why Cff was not made larger here.
+
+The cell's DC window at the nine corners (v24, schematic), from the limiter alone (ramp as above),
+with iq from `signoff sim sweeps/crossings.toml iq` on the whole macro (extracted blocks). The
+limiter's budget of 0.1 uA at 1.2 V holds at tt_27c (0.050 uA), and at ff_70c it takes 0.100 uA.
+
+| Corner | I(1.2 V) (uA) | I(1.3 V) (uA) | V(0.5 mA) (V) | iq (uA) |
+|---|---|---|---|---|
+| tt_27c | 0.050 | 0.097 | 1.664 | 0.231 |
+| ss_0c | 0.028 | 0.055 | 1.739 | 0.189 |
+| ff_70c | 0.100 | 0.181 | 1.572 | 0.351 |
+| ss_70c | 0.047 | 0.087 | 1.624 | 0.178 |
+| ff_0c | 0.060 | 0.119 | 1.693 | 0.300 |
+| sf_27c | 0.088 | 0.166 | 1.630 | 0.288 |
+| fs_27c | 0.028 | 0.056 | 1.731 | 0.220 |
+| ss_0c_low | 0.028 | 0.055 | 1.739 | 0.189 |
+| ff_70c_high | 0.100 | 0.181 | 1.572 | 0.351 |
+
+The clamp runs of v24 on the macro (extracted blocks, `signoff sim signoff/kanrex.toml clamp
+--corner CORNER --at band=B`, step at 12 us, run 16.2 us) gave the figures below. Trantime is the
+run's `rusage trantime` with three runs at once; the runs of v23 with the same deck took 648 s at
+ss_0c, 433 MHz, 1316 s at ss_0c, 915 MHz, and 1359 s at tt_27c, 915 MHz.
+
+| Corner, band | clamp (V) | stress (V) | step (mV) | first excursion (mV) | peak ratio | clamp_step | trantime (s) |
+|---|---|---|---|---|---|---|---|
+| tt_27c, 433 MHz | 1.690 | 1.784 | +0.367 | 3.11 | 0.0565 | 1.016 (missed) | 1090 |
+| tt_27c, 915 MHz | 1.726 | 1.726 | -1.565 | 6.36 | 0.0259 | 0.466 | 1625 |
+| ss_0c, 433 MHz | 1.821 | 1.823 | -0.341 | 4.02 | 0.0273 | 0.491 | 842 |
+| ss_0c, 915 MHz | 1.830 | 1.830 | -0.827 | 6.63 | 0.0274 | 0.493 | 1666 |
+| ff_70c, 433 MHz | no value | no value | | | | not settled before the step at 12 us (3.0 mV still to come) | 1074 |
+| ff_70c, 915 MHz | not finished | | | | | | |
+
+clamp_loop, `signoff sim signoff/kanrex.toml loop` and `signoff/kanrex_crossings.toml loop`, gave
+73.0 deg at sf_27c as the worst of the nine corners (110.3, 101.0 and 105.0 deg at tt_27c, ss_0c
+and ff_70c). The scratch step of v24 from a 30 kOhm source still reaches 0.08 to 0.09 at ff_70c and
+sf_27c, so those corners are the ones to watch in the clamp runs at the crossings, which were not
+run for v24.
+
+**v24 is not in the macro yet.** Its DC window holds at all nine corners, and `signoff run
+signoff/kanrex_crossings.toml` passed with it on commit b0753b6, but its clamp run gave no value at
+ff_70c, 433 MHz, with the step at 12 us, and one 16.2 us clamp run at ss_0c, 915 MHz, took 1666 s
+with eight runs at once, close to the 30 minutes that signoff allows a run. With no clamp run of
+v24 settled and timed at every corner, `cells/kanrex_limiter.spice` stays at v13, the clamp run
+stays 14 us long with no step, and the sf_27c case stays on the pending list. v24, the clamp
+run with its step, the step judge and its tests are in commit d3bad4f.
 
 ## Bank and VG pump
 
@@ -354,6 +446,17 @@ with power (NREF1 290 mV and PREF3 490 mV from their rails at -10 dBm delivered,
 104 and 330 mV before), which costs efficiency at high power.
 
 ## Benches
+
+**The clamp step moves VOUT by less than its ring.** The clamp run of commit d3bad4f steps the available power down
+by 1 dB in 100 ns at 12 us, once the clamp has settled, and the post judges the clamp's settling
+before the step and again at the end, both to 0.1 mV. At ss_0c, 433 MHz, the settled change is
+only 0.1 to 0.4 mV, while the first excursion is 2 to 4 mV, so an overshoot scaled by the change
+(825 to 1209% in the clamp runs of v23 at ss_0c) says nothing about the loop. The clamp_step row therefore takes the smaller of the
+overshoot over 25% of the change and the peak ratio over 1/18, and a change of 0.2 mV or less is
+judged on the ratio alone. The peak ratio compares each ring peak with the one of the same sign a
+period later, over lobes beyond 2% of the largest excursion, and where the ring has no such pair
+it is bounded by that band over the first ring peak. The run grew from 14 to 16.2 us, because a
+20 us run at 915 MHz and ss_0c took more than the 30 minutes that signoff allows a run.
 
 **A settled VOUT was refused.** Near its final value the drift between windows changes sign, and
 the first judge accepted only ratios between 0 and 1. A decaying ring (ratio between -1 and 0) has
@@ -626,7 +729,23 @@ so the model leaves 50 mV at 8 of 13 points at tt_27c and 5 of 12 at ff_70c. It 
 point (ff_70c, a 0.6 V fit run moved to 1.22 V, 1.80 dB), where the move itself is the larger
 error.
 
+With limiter v24 (not in the macro, see the Limiter section) the limiter's own rows were rerun at the six crossings (`signoff sim
+signoff/kanrex_crossings.toml ilim loop` and `signoff sim sweeps/crossings.toml iq`): ilim 0.054 to 0.180 uA,
+iq 0.178 to 0.351 uA and clamp_loop 73.0 to 105.6 deg, so v24 meets the sf_27c case. Its clamp
+runs at the crossings were not made.
+
 ## Limits still missed
+
+**clamp_step (ring index 1 or less at every corner and band).** Recorded attempts, all with the
+macro's clamp run (extracted blocks): v13 rang with a peak ratio of 0.19 at ss_0c, 433 MHz (index
+3.43, from a 20 us scratch copy of the deck); v23 gave 2.54 and 2.58 at ss_0c; v24 meets it at
+ss_0c on both bands and at tt_27c, 915 MHz, but misses at tt_27c, 433 MHz, by 1.6% (peak ratio
+0.0565 against 1/18), and at ff_70c, 433 MHz, the clamp had not settled by the step at 12 us, so
+clamp, stress and clamp_step gave no value there. A run with the step at 14 us (run 18.2 us) was not
+finished, and the six crossings were not run. The damping of v24 comes from
+a fixed 65 kOhm against a shunt-gate conductance that moves with the corner, and the ring at
+tt_27c is its lightly damped case. The next step is a feedforward whose resistance tracks the shunt
+mirror's diode (a MOS in triode biased from the same current) in place of the poly resistor.
 
 **pce433 (at least 40% at every corner).** Each attempt was measured in the whole macro at tt_27c
 by the pce433 bench:
