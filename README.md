@@ -35,13 +35,40 @@ tells the system that VOUT is up. The macro has no supply pin.
 
 ## Results
 
+### Model
+
+The Verilog-A model (`model/kanrex.va`, compiled by OpenVAF in the build) gives VOUT against
+delivered power, frequency and load. The `model` bench fits it at each corner from its own short
+runs of the five leaves driven at their pins with no tank (rectifier core and bias network
+extracted), then compares it with the transistors' 1 V sensitivity from held runs that the fit
+never sees. The figures below come from `signoff sim signoff/kanrex.toml model --corner CORNER`
+on commit 2d5a5a5, not from a CI run.
+
+| Row | Limit | tt_27c | ss_0c | ff_70c |
+|---|---|---|---|---|
+| model_agree (dB) | <= 1 | 0.49 | no value | 0.41 |
+| model_span (dB) | >= 8 (tt_27c) | 6.68 | no value | 5.20 (not judged) |
+| model_vout_error (mV) | <= 50 | 74.4 | no value | 55.6 |
+| 1 V sensitivity at 433 MHz, model / transistors (dBm) | | -14.84 / -15.20 | | -14.46 / -14.87 |
+| 1 V sensitivity at 915 MHz, model / transistors (dBm) | | -15.71 / -16.20 | | -15.05 / -15.38 |
+
+At ss_0c the bench stops without a figure, because its 0.6 V fit runs are still drifting after
+four continuations. model_span misses because of the transistors, not the fit: on the 100 kOhm
+load line they give 20.8% at -17.6 dBm, and the limiter's knee ends the span near -10.2 dBm. The
+planted stage-2 gate swap moves model.sens_error_db at tt_27c from 0.49 to 2.23 dB, but it cannot
+be caught as a fault while model_agree has no figure at ss_0c. All three rows and the fault are on
+the pending list.
+
+### Transistors
+
+
 Every figure below comes from the CI run of `make test` on commit 0967760, on a clean clone with an
 empty HOME (`signoff run signoff/kanrex.toml`, verdict SIGNOFF OPEN: every failing row is on the
 pending list). The rectifier core and the bias network are drawn and **extracted** (capacitance
 only), while the bank, the limiter and the detector are schematic with estimated wire loads. Each
 cell is the worst value at that corner, over both bands where a row has them and over all 30
 mismatch samples for yield433. The table was printed by `python3 doc/results_table.py` from that
-run's `spec/values.csv`, and the Verilog-A model does not exist yet.
+run's `spec/values.csv`, before the model was built.
 
 | Row | Limit | tt_27c | ss_0c | ff_70c |
 |---|---|---|---|---|
@@ -70,7 +97,7 @@ run's `spec/values.csv`, and the Verilog-A model does not exist yet.
 signoff prints no value for a row when one of its runs gives none, so the s11 cells are the worst
 of the values its bench printed. At tt_27c, 433 MHz, its held run at 0.6 V was still drifting
 after five continuations (0.83 uA still to come against 0.5 uA), so that run gave no value; the
-stretch row gates nothing. The whole CI took 2215 s (37 minutes) on this 8-core machine.
+stretch row gates nothing. The whole CI took 2215 s (37 minutes) on this 8-core machine. That is the last CI run that was finished here: a CI run of the commit that adds the model was started on a clean clone and stopped before its macro configuration had finished, so the time with the model bench (665 to 995 core-seconds a corner at tt_27c and ff_70c) and its fault is not yet measured.
 
 Since the CI run of c0467b7 the benches integrate trapezoidally at 30 points a period and not with
 gear, whose numerical damping read the tank's output about 5% low (`doc/design_notes.md`, Benches).
@@ -82,8 +109,11 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
   schematic (55.9 / 56.9 / 46.4%), but it is not in the macro yet (`doc/design_notes.md`).
 - coldstart at ss_0c: 0.790 V (433 MHz) and 0.865 V (915 MHz) after 10 us.
 - the limiter at sf_27c in `signoff/kanrex_crossings.toml`: 207 uA at 1.3 V.
-- the Verilog-A model and its two rows, the circuit fault that must move a model figure, and the
-  datasheet.
+- the model rows (above) and the model's fault;
+- the clamp step row, whose run on the limiter that meets the sf_27c case is not yet settled and
+  timed at every corner (`doc/design_notes.md`, Limiter);
+- the datasheet, which `make datasheet` writes from a CI run's signoff folder, not yet made from a
+  CI run of this commit.
 
 **Cold start against the tuned sensitivity (433 MHz, available power).** The lowest available
 power from which the macro, every node at 0 V, reaches 1 V within 10 us was swept in 0.5 dB steps
