@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 worst corner. Each row gives the failing case, its severity, the fix now in the design and the
 bench or run that covers it. A second reading of the plan added the cold-start case (R2-1), and a
 review of the first whole circuit added R3-1 to R3-8, and the runs of the macro with its drawn
-blocks extracted added R4-1 to R4-4.
+blocks extracted added R4-1 to R4-4. A review of the drawn core and of the plan for the model and the
+datasheet added R5-1 to R5-9.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +208,70 @@ blocks extracted added R4-1 to R4-4.
      - Serious
      - The held source drives VOUT through 10 Ohm, and each run reports the VOUT it measured.
      - ``main`` at the six crossings (``make crossings``), every search bench at every corner
+   * - R5-1
+     - The drawn bias network loads each RF pin with 255 fF (90 fF on the schematic), so the 915 MHz
+       state, about 550 fF a pin with 55 nH a leg, has no room left for the floating-switch bank.
+     - Serious
+     - Open. A pin budget (rectifier 80, bias network 120, switch 200, pump 60, wiring 40 fF) is
+       set, and the bias network's pin load is to come down before the floating-switch bank goes in.
+     - Not built yet: the pin-load bench that prints each block's capacitance and conductance a pin
+   * - R5-2
+     - A pump throttle that shorts its couplings onto the pins adds about 136 fF a pin to the 915 MHz
+       state.
+     - Serious
+     - Open with R5-1. The pump gets its own 60 fF line and is throttled without leaving couplings on
+       the pins.
+     - Not built yet: the pin-load bench, ``sens915``, ``coldstart`` at 915 MHz
+   * - R5-3
+     - The clamp run at ss_0c, 433 MHz, rings with a period near 1.4 us and a peak ratio near 1/5.5
+       (damping about 0.27), while ``clamp_loop`` prints 97 deg.
+     - Serious
+     - Open. The ring comes from the limiter, whose comparator path looks inductive between 0.1 and
+       1.5 MHz against the feedforward capacitor. Limiter v24 (65 kOhm in series with that capacitor,
+       XP4 halved) damps it at ss_0c on both bands, but misses at tt_27c, 433 MHz, by 1.6% and its
+       clamp run at ff_70c, 433 MHz, did not settle before the step, so it is not in the macro.
+     - ``clamp_step`` (pending); the v24 clamp runs in ``doc/design_notes.md``
+   * - R5-4
+     - At sf_27c the limiter draws 207 uA at 1.3 V, because its PMOS reference and NMOS stack move
+       apart.
+     - Serious
+     - Open in the macro. v24 takes its reference from thick-oxide NMOS through a 1:1 PMOS mirror
+       and holds ilim (0.054 to 0.181 uA) and iq (0.178 to 0.351 uA) at all nine corners, but waits
+       for its clamp runs (R5-3).
+     - ``ilim`` in ``signoff/kanrex_crossings.toml`` (pending), the v24 table in
+       ``doc/design_notes.md``
+   * - R5-5
+     - At cold start the stage 3 gate nets lag the rising rails, about 3 nA into 119 fF where 24 nA
+       is needed to follow 0.2 V/us within 50 mV.
+     - Serious
+     - Open. A tracking budget of 0.25 us replaces the 2 us fixed-point one.
+     - Not built yet: the tracking run at ss_0c; ``coldstart`` (pending)
+   * - R5-6
+     - The model bench as planned (12 fit runs through the tank and 6 more a corner) costs about
+       2,900 s a corner and would take CI to about 73 minutes.
+     - Serious
+     - The fit runs drive the five leaves at their pins with no tank, three at a time, and the
+       model's transistor sensitivity comes from its own held runs.
+     - ``model`` bench: 995 core-seconds at tt_27c and 665 at ff_70c (``signoff sim``); CI time not
+       yet measured
+   * - R5-7
+     - Into 100 kOhm the model's VOUT stops at its fitted limiter knee, so model_span could pass from
+       the knee alone.
+     - Serious
+     - The fit runs are held at 0.6 V and below the limiter's knee, and the largest VOUT error at
+       held-out points has its own row.
+     - ``model_vout_error`` (pending, 74.4 mV at tt_27c), ``model_span``
+   * - R5-8
+     - pce433 at tt_27c gave 33.87, 36.86 and 37.71% at -15, -14 and -13 dBm, so its best point sat at
+       the edge of the grid.
+     - Minor
+     - Open. Points are to be added until PCE falls on both sides.
+     - Not built yet: ``pce433`` printing its bracketing points
+   * - R5-9
+     - CI took 2215 to 2846 s before the model bench, which adds up to 1,200 core-seconds a corner and
+       its fault's rerun.
+     - Serious
+     - yield433 places its first held run at the samples' available power, which saves one of four
+       runs a sample (about a third of its cost). The s11 stretch row was not made cheaper: a single
+       free run from a guessed VOUT collapsed to 0.28 V at tt_27c, 433 MHz, and settled too slowly.
+     - CI time, not yet measured with the model
