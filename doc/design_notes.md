@@ -550,6 +550,12 @@ macro added up to about 14,700 core-seconds (yield433 5,800, clamp 2,350, coldst
 1,500, pce433 1,340), its specification check took 2146 s, and the whole CI 2215 s. Its last 218 s
 ran one s11 run (ss_0c, 915 MHz) alone, because signoff runs the stretch rows last.
 
+**A single free run did not settle s11 faster.** To cut the s11 row's cost, its two held runs were
+replaced by one free-running run into the load from VOUT at 0.7 V with the bank tuned. At tt_27c,
+433 MHz, -15 dBm available, VOUT fell to 0.28 V within the first 3 us and then climbed by only
+about 0.1 V in the next 5 us, as the bias nodes do at cold start, so the run was far from its 20 mV
+tolerance after three continuations. The held runs stay.
+
 **yield433 repeated its confirming run in most samples.** The first held run of each sample was
 placed at -8.8 dBm available (a ratio guess of -3.2 dB), while the samples end near -9.25 dBm. Near
 the knee the delivered over available ratio moves with the available power as much as with VOUT
