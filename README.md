@@ -55,8 +55,9 @@ on commit 2d5a5a5, not from a CI run.
 At ss_0c the bench stops without a figure, because its 0.6 V fit runs are still drifting after
 four continuations. model_span misses because of the transistors, not the fit: on the 100 kOhm
 load line they give 20.8% at -17.6 dBm, and the limiter's knee ends the span near -10.2 dBm. The
-planted stage-2 gate swap moves model.sens_error_db at tt_27c from 0.49 to 2.23 dB, but it cannot
-be caught as a fault while model_agree has no figure at ss_0c. All three rows and the fault are on
+planted stage-2 gate swap (`tests/faults/rect_stage2_gates_swapped.patch`) moves
+model.sens_error_db at tt_27c from 0.49 to 2.23 dB on a scratch copy, but it is not yet listed as a
+fault, because model_agree has no figure at ss_0c without it. All three rows and the fault are on
 the pending list.
 
 ### Transistors

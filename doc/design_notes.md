@@ -720,7 +720,9 @@ copy of commit 2d5a5a5 with `make layout`, then the model bench at tt_27c) the t
 sens_error_db is 2.23 against 0.49 without the fault and model_agree fails. The span falls to
 0 dB (peak PCE 17.0%), the VOUT error rises to 199 mV, and the run took 1,090 core-seconds and
 603 s. The fitted law cannot describe a stage that conducts in the wrong half-cycle, which is
-what the fault is meant to expose.
+what the fault is meant to expose. It is not yet a `[[fault]]` of `signoff/kanrex.toml`, because
+a fault must turn a passing item into a failing one and model_agree has no figure at ss_0c
+without it; the patch waits in `tests/faults/` and the fault on the pending list.
 
 ### Sweeps
 
