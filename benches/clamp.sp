@@ -1,20 +1,27 @@
-clamp: peak VOUT and device stress from 0 V at 0 dBm available into 1 MOhm
+clamp: peak VOUT and device stress from 0 V at 0 dBm available into 1 MOhm, then a load step
 .include ../cells/kanrex.spice
 .options num_threads=1 method=trap reltol=1e-3 klu
 * trapezoidal integration: gear damps the tank (kanrex/deck.py gives the comparison)
 .param freq = {band > 0.5 ? 915e6 : 433e6}
 .param pav_dbm = 0 rload = 1e6
+.param step_time = 6u step_stop = 10u step_ua = 30
+* the run stops after this many time points and the post then fails it: 30 points a period over
+* step_stop at 915 MHz are 274,500
+.param max_points = 360000
+.csparam max_points = {max_points}
 
 Venv env 0 1
 .include fixture.inc
 
-* 30 points a period at the band, every node from 0 V, for 14 us: at ss_0c VOUT peaks at 1.81 V
-* near 7 us as the limiter turns on, then rings with a period near 1 us (433 MHz) that has decayed
-* below 0.1 mV by about 13 us; the post's 2 us settling windows must start after the overshoot
-* and end after the ring
-.tran {1 / freq / 30} 14u 0 {1 / freq / 30} uic
+* load step once the clamp has settled
+Istep vout 0 pwl(0 0 {step_time} 0 {step_time + 20n} {step_ua * 1u})
+
+* 30 points a period at the band, every node from 0 V. The post judges the settling over 2 us
+* windows before the step and at the end of the run, then the ring after the step.
+.tran {1 / freq / 30} {step_stop} 0 {1 / freq / 30} uic
 .control
 set filetype=binary
+stop after $&max_points
 run
 rusage tranpoints trantime
 write clamp.raw all

@@ -39,6 +39,30 @@ def read_deck(path, seen=None):
     return lines
 
 
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number such as 14u or 2.5meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
+
+
+def parameter(lines, name):
+    """Value of a plain-number .param in the deck's lines."""
+    pattern = re.compile(rf"(?i)(?:^|\s){re.escape(name)}\s*=\s*([^\s{{}}]+)")
+    for line in lines:
+        if line.lower().startswith(".param"):
+            match = pattern.search(line)
+            if match:
+                return number(match.group(1))
+    raise ValueError(f"no .param {name} in the deck")
+
+
 def parse(lines):
     """Subcircuit definitions and the top-level instance lines."""
     subcircuits = {}

@@ -10,9 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from .deck import figure
-from .measure import pgood, settle
+from .measure import pgood, step
 from .measure.raw import RawFileError, read_raw
-from .netlist import mos_devices, read_deck
+from .measure.rf import MeasureError
+from .netlist import mos_devices, parameter, read_deck
 
 STRESS_SETTLE_WINDOW = 2e-6
 
@@ -40,10 +41,20 @@ def stress():
     time = vectors["time"]
     vout = node(vectors, "vout")
     period = 1 / (915e6 if float(os.environ.get("SIGNOFF_BAND", "0")) > 0.5 else 433e6)
-    judged = settle.judge(time, vout, period, STRESS_SETTLE_WINDOW, 2e-3)
-    if not judged.settled:
-        raise SystemExit(f"VOUT has not settled: {judged.remaining:.3g} V still to come")
-    devices = mos_devices(read_deck(here / "run.sp"))
+    deck = read_deck(here / "run.sp")
+    try:
+        step_time, stop, limit = (parameter(deck, name)
+                                  for name in ("step_time", "step_stop", "max_points"))
+    except ValueError as error:
+        raise SystemExit(f"post failed: {error}") from None
+
+    # ngspice writes what it has when the point limit stops it
+    if time.size >= limit or time[-1] < stop - period / 100:
+        raise MeasureError(f"run stopped at {1e6 * time[-1]:.4g} us of {1e6 * stop:.4g} us, "
+                           f"after {time.size} time points (limit {limit:.0f})")
+    response = step.judge(time, vout, period, step_time, STRESS_SETTLE_WINDOW)
+
+    devices = mos_devices(deck)
     if not devices:
         raise SystemExit("no MOS device found in the deck")
     zero = np.zeros_like(time)
@@ -62,7 +73,10 @@ def stress():
         for key, (peak, name) in worst.items():
             report.write(f"{key} {peak:.4f} V at {name}\n")
     figure("vout_v", float(np.max(vout)))
-    figure("final_v", judged.final)
+    figure("final_v", response.before)
+    figure("excursion_mv", 1e3 * response.excursion)
+    figure("undershoot_mv", 1e3 * response.undershoot)
+    figure("step_ratio", response.ratio)
     figure("vgs_v", worst["vgs"][0])
     figure("vgd_v", worst["vgd"][0])
     figure("vds_v", worst["vds"][0])
@@ -89,5 +103,5 @@ if __name__ == "__main__":
         {"stress": stress, "pgood": detector}[sys.argv[1]]()
     except (KeyError, IndexError):
         raise SystemExit(__doc__)
-    except RawFileError as error:
+    except (RawFileError, MeasureError) as error:
         raise SystemExit(f"post failed: {error}")
