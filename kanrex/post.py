@@ -18,6 +18,15 @@ from .netlist import mos_devices, parameter, read_deck
 STRESS_SETTLE_WINDOW = 2e-6
 
 
+def clamped(response):
+    """Whether VOUT came back after the step, as it does while the limiter still holds it.
+
+    A step larger than the macro's surplus current pulls VOUT out of the clamp to a new level
+    with no ring, which the step judge would read as a first-order response.
+    """
+    return abs(response.after - response.before) < abs(response.excursion) / 2
+
+
 def folder():
     try:
         return Path(os.environ["SIGNOFF_DIR"])
@@ -53,6 +62,9 @@ def stress():
         raise MeasureError(f"run stopped at {1e6 * time[-1]:.4g} us of {1e6 * stop:.4g} us, "
                            f"after {time.size} time points (limit {limit:.0f})")
     response = step.judge(time, vout, period, step_time, STRESS_SETTLE_WINDOW)
+    if not clamped(response):
+        raise MeasureError(f"the step moved VOUT from {response.before:.4f} V to "
+                           f"{response.after:.4f} V for good, out of the clamp")
 
     devices = mos_devices(deck)
     if not devices:
@@ -74,6 +86,7 @@ def stress():
             report.write(f"{key} {peak:.4f} V at {name}\n")
     figure("vout_v", float(np.max(vout)))
     figure("final_v", response.before)
+    figure("change_mv", 1e3 * (response.after - response.before))
     figure("excursion_mv", 1e3 * response.excursion)
     figure("undershoot_mv", 1e3 * response.undershoot)
     figure("step_ratio", response.ratio)

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kanrex import post
 from kanrex.measure import step
 from kanrex.measure.rf import MeasureError
 from kanrex.netlist import parameter, read_deck
@@ -226,7 +227,7 @@ def test_garbled_input_is_refused():
         judge(shuffled, signal)
 
 
-# the post's deck parameters
+# the post
 
 DECK = [".param freq = {band > 0.5 ? 915e6 : 433e6}",
         ".param pav_dbm = 0 rload = 1e6",
@@ -258,3 +259,14 @@ def test_clamp_deck_limit_covers_its_run():
                               for name in ("step_time", "step_stop", "max_points"))
     assert 0 < step_time < stop
     assert limit > 30 * 915e6 * stop
+
+
+def test_step_out_of_the_clamp_is_refused():
+    # a load larger than the surplus drops VOUT to a new level, which reads as first order
+    time = run_time()
+    dropped = judge(time, LEVEL - 0.56 * (1 - np.exp(-elapsed(time) / 0.15e-6)) + ripple(time))
+    held = judge(time, LEVEL - 4e-3 * (time > STEP_TIME) + ring(time, -55e-3, 0.45)
+                 + ripple(time))
+    assert dropped.ratio == 0.0
+    assert not post.clamped(dropped)
+    assert post.clamped(held)
