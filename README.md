@@ -111,8 +111,10 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
 - coldstart at ss_0c: 0.790 V (433 MHz) and 0.865 V (915 MHz) after 10 us.
 - the limiter at sf_27c in `signoff/kanrex_crossings.toml`: 207 uA at 1.3 V.
 - the model rows (above) and the model's fault;
-- the clamp step row, whose run on the limiter that meets the sf_27c case is not yet settled and
-  timed at every corner (`doc/design_notes.md`, Limiter);
+- clamp_step, the damping of the clamp loop from a load step in the clamp run. At tt_27c, 433
+  MHz, the step at 6 us comes before VOUT has settled, so the clamp run gives no value for
+  clamp_step, clamp or stress, and the step's timing is still to be set at every corner
+  (`doc/design_notes.md`, Benches);
 - the datasheet, which `make datasheet` writes from a CI run's signoff folder, not yet made from a
   CI run of this commit.
 

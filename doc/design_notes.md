@@ -223,9 +223,9 @@ run for v24.
 signoff/kanrex_crossings.toml` passed with it on commit b0753b6, but its clamp run gave no value at
 ff_70c, 433 MHz, with the step at 12 us, and one 16.2 us clamp run at ss_0c, 915 MHz, took 1666 s
 with eight runs at once, close to the 30 minutes that signoff allows a run. With no clamp run of
-v24 settled and timed at every corner, `cells/kanrex_limiter.spice` stays at v13, the clamp run
-stays 14 us long with no step, and the sf_27c case stays on the pending list. v24, the clamp
-run with its step, the step judge and its tests are in commit d3bad4f.
+v24 settled and timed at every corner, `cells/kanrex_limiter.spice` stays at v13 and the sf_27c
+case stays on the pending list. v24, the clamp run with its power step, that step judge and its
+tests are in commit d3bad4f. The clamp run now steps its load instead (Benches).
 
 ## Bank and VG pump
 
@@ -457,6 +457,51 @@ judged on the ratio alone. The peak ratio compares each ring peak with the one o
 period later, over lobes beyond 2% of the largest excursion, and where the ring has no such pair
 it is bounded by that band over the first ring peak. The run grew from 14 to 16.2 us, because a
 20 us run at 915 MHz and ss_0c took more than the 30 minutes that signoff allows a run.
+
+**clamp_step judges a load step.** A power step moves a clamped VOUT by less than its ring, so the
+clamp run now draws a further 30 uA from VOUT (`Istep`, 20 ns edge) at 6 us and stops at 10 us.
+The post judges the settling before the step and at the end of the run, both to 0.2 mV over 2 us
+windows, then follows the one-period means of VOUT against the final level. The first excursion
+is the first lobe of that deviation past the final level, and the undershoot is the next lobe on the
+other side, or zero where the deviation stays within 2% of the first excursion. The row holds the
+undershoot over the first excursion to sqrt(1/18) = 0.236, which is a damping of 0.42 (about 45
+deg) for a second-order loop, since the ratio is exp(-pi z / sqrt(1 - z^2)). A first excursion
+under 20 mV gives no value, because 0.2 mV of error in the levels would then move the ratio by
+more than 0.01. A response that approaches its new level from the old one and passes it by less
+than 20 mV, as a first-order loop does, takes that approach as its first excursion, so a plain
+approach reads 0. A step larger than the macro's surplus current would read 0 the same way,
+because it pulls VOUT out of the clamp to a new level. The post therefore refuses a settled change
+of more than half the first excursion. Step time, step current and run length are first values
+and are still to be set from runs at every corner and band.
+
+| Figure | Meaning |
+|---|---|
+| vout_v | peak VOUT of the whole run (clamp row) |
+| final_v | settled VOUT before the step |
+| change_mv | settled VOUT after the step less final_v |
+| excursion_mv | first excursion, VOUT less its final level, signed |
+| undershoot_mv | first undershoot, VOUT less its final level, signed |
+| step_ratio | undershoot over first excursion, as magnitudes (clamp_step row) |
+| stress_v | largest of vgs_v, vgd_v and vds_v (stress row) |
+
+ngspice ends the run itself after `max_points` time points (`stop after` in the control block,
+counted on the points written, which are two fewer than rusage's tranpoints), because a run that
+loses its time step can otherwise take longer than signoff allows. It still writes the raw file,
+and the post then gives no value. The 360,000 points cover 30 a period over 10 us at 915 MHz with
+31% to spare. The first run at tt_27c, 433 MHz (`signoff sim signoff/kanrex.toml clamp
+--corner tt_27c --at band=0 -j 1`, one run alone) took 129,926 points and 198 s. It gave no value
+for clamp_step, clamp or stress, because the post exits without figures when the step cannot be
+read, and here VOUT peaks at 1.653 V at 5.2 us and rings until about 9 us, so it had 1.44 mV
+still to come at the step. Two copies of that run with the step moved to 10 us and the run to 16 us
+(207,866 points, 288 s each, two at once) gave the figures below.
+
+| Step current | final_v | change_mv | excursion_mv | undershoot_mv | step_ratio |
+|---|---|---|---|---|---|
+| 30 uA | 1.5588 V | -3.97 | -55.1 | 0 | 0 |
+| 100 uA | 1.5588 V | -563 | | | no value: VOUT falls out of the clamp to 0.995 V |
+
+At 30 uA the dip comes back to within 1 mV of the final level 3.4 us after the step and never
+passes it, so the loop is overdamped at tt_27c, 433 MHz.
 
 **A settled VOUT was refused.** Near its final value the drift between windows changes sign, and
 the first judge accepted only ratios between 0 and 1. A decaying ring (ratio between -1 and 0) has
@@ -744,8 +789,10 @@ runs at the crossings were not made.
 
 ## Limits still missed
 
-**clamp_step (ring index 1 or less at every corner and band).** Recorded attempts, all with the
-macro's clamp run (extracted blocks): v13 rang with a peak ratio of 0.19 at ss_0c, 433 MHz (index
+**clamp_step (ring index 1 or less at every corner and band).** These attempts were judged by
+the power step and ring index of commit d3bad4f, which the load step and its ratio have since
+replaced (Benches). Recorded attempts, all with the macro's clamp run (extracted blocks): v13
+rang with a peak ratio of 0.19 at ss_0c, 433 MHz (index
 3.43, from a 20 us scratch copy of the deck); v23 gave 2.54 and 2.58 at ss_0c; v24 meets it at
 ss_0c on both bands and at tt_27c, 915 MHz, but misses at tt_27c, 433 MHz, by 1.6% (peak ratio
 0.0565 against 1/18), and at ff_70c, 433 MHz, the clamp had not settled by the step at 12 us, so
