@@ -11,7 +11,7 @@ CONFIGS := $(filter-out signoff/kanrex.limits.toml,$(wildcard signoff/kanrex*.to
 CROSSINGS := ss_70c,ff_0c,sf_27c,fs_27c,ss_0c_low,ff_70c_high
 OSDI := build/model/kanrex.osdi
 
-.PHONY: all table layout model plots test pytest signoff crossings coldstart-power model-sweeps \
+.PHONY: all table layout model plots test pytest signoff crossings coldstart-power clamp-modes model-sweeps \
 	datasheet datasheet-sweeps datasheet-text clean
 
 all: table
@@ -89,6 +89,12 @@ coldstart-power: layout
 		--at gap_run=0 --at pav_dbm=$(COLD_POWERS) -j $(JOBS) --out build/coldstart_power \
 		|| [ $$? -eq 1 ]
 	$(PYTHON) -m kanrex.coldpower build/coldstart_power/spec
+
+# clamp runs at 0 dBm, 433 MHz, across a 2 us RF gap and a BAND change, outside CI
+clamp-modes: layout
+	signoff sim sweeps/clamp_modes.toml clamp_mode --corner ss_0c,ff_70c --samples 0 \
+		--at mode=0,1 -j $(JOBS) --out build/clamp_modes || [ $$? -eq 1 ]
+	cat build/clamp_modes/spec/table.md
 
 # the model against power, load and frequency at three corners, beside the transistors' points,
 # outside CI; each model bench already runs three ngspice at once

@@ -50,8 +50,9 @@ XSW cg en sg GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4
 XDUMP cg cg GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ takes about 3% once XSW is closed
 
 * fast path enable, from the stack's own current
-* XMF copies twice the stack current against two units of the reference, so en rises a little
-* below the comparator's trip. XMF sees a copy of tap that follows a fast edge through a
+* XMF copies twice the stack current against two units of the reference, so en rises near
+* the comparator's trip. XFB gives it a little hysteresis: without it en followed the dips of a
+* clamped VOUT near the knee, and the limiter fed from 8 kOhm and 2 V oscillated by 0.26 to 0.43 V. XMF sees a copy of tap that follows a fast edge through a
 * capacitive divider; XM1 keeps the plain tap, which does not lead a slow ramp.
 XCup VOUT tapf sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ divider near the stack's 0.45
 XCdown tapf GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -63,6 +64,7 @@ XPU1 pd rd VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=
 XI en pd VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XEN en tap GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCen en GND sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ keeps en low against gate coupling at low VOUT
+XFB pd en GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=12 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so the hysteresis stays a few tens of mV
 
 * wire loads
 * pd and en carry none: 1 fF on pd delays the enable by enough to raise the edge peak at ss_0c

@@ -6,7 +6,8 @@ worst corner. Each row gives the failing case, its severity, the fix now in the 
 bench or run that covers it. A second reading of the plan added the cold-start case (R2-1), and a
 review of the first whole circuit added R3-1 to R3-8, and the runs of the macro with its drawn
 blocks extracted added R4-1 to R4-4. A review of the drawn core and of the plan for the model and the
-datasheet added R5-1 to R5-9.
+datasheet added R5-1 to R5-9, and a review of the limiter and cold-start runs of the model landing
+added R6-1 to R6-5.
 
 .. list-table::
    :header-rows: 1
@@ -228,24 +229,24 @@ datasheet added R5-1 to R5-9.
      - Serious
      - Open. The ring comes from the limiter, whose comparator path looks inductive between 0.1 and
        1.5 MHz against the feedforward capacitor. Limiter v24 (65 kOhm in series with that capacitor,
-       XP4 halved) damps it at ss_0c on both bands, but misses at tt_27c, 433 MHz, by 1.6% and its
-       clamp run at ff_70c, 433 MHz, did not settle before the step, so it is not in the macro.
-     - ``clamp_step`` (pending); the v24 clamp runs in ``doc/design_notes.md``
+       XP4 halved) damps it, and v25 keeps that fast path above the knee. Its clamp runs settle at
+       every corner and band, but the load step moves VOUT too little to judge the ring (R6-3).
+     - ``clamp_step`` (pending); the v24 and v25 clamp runs in ``doc/design_notes.md``
    * - R5-4
      - At sf_27c the limiter draws 207 uA at 1.3 V, because its PMOS reference and NMOS stack move
        apart.
      - Serious
-     - Open in the macro. v24 takes its reference from thick-oxide NMOS through a 1:1 PMOS mirror
-       and holds ilim (0.054 to 0.181 uA) and iq (0.178 to 0.351 uA) at all nine corners, but waits
-       for its clamp runs (R5-3).
-     - ``ilim`` in ``signoff/kanrex_crossings.toml`` (pending), the v24 table in
-       ``doc/design_notes.md``
+     - The reference is a chain of thick-oxide NMOS with their gates at VOUT through a 1:1 PMOS
+       mirror (v24, one unit a side in v25), so only a mirror ratio depends on the PMOS.
+     - ``ilim`` in ``signoff/kanrex.toml`` and ``signoff/kanrex_crossings.toml`` (0.056 to
+       0.1999 uA at nine corners with v25)
    * - R5-5
      - At cold start the stage 3 gate nets lag the rising rails, about 3 nA into 119 fF where 24 nA
        is needed to follow 0.2 V/us within 50 mV.
      - Serious
-     - Open. A tracking budget of 0.25 us replaces the 2 us fixed-point one.
-     - Not built yet: the tracking run at ss_0c; ``coldstart`` (pending)
+     - Superseded by R6-1: the nets climbed slowly because the limiter held VOUT down. The tracking
+       run was not needed and was not built.
+     - ``coldstart``
    * - R5-6
      - The model bench as planned (12 fit runs through the tank and 6 more a corner) costs about
        2,900 s a corner and would take CI to about 73 minutes.
@@ -275,3 +276,44 @@ datasheet added R5-1 to R5-9.
        runs a sample (about a third of its cost). The s11 stretch row was not made cheaper: a single
        free run from a guessed VOUT collapsed to 0.28 V at tt_27c, 433 MHz, and settled too slowly.
      - CI time, not yet measured with the model
+   * - R6-1
+     - The limiter conducts on a rising VOUT: its 1 pF from VOUT to the shunt gate feeds a mirror
+       of gain 200, so at ss_0c, 433 MHz, 6.5 us into a cold start it drew 17.5 uA while the load
+       took 7 uA, and VOUT reached only 0.79 V after 10 us.
+     - Serious
+     - The feedforward reaches the shunt gate through a switch that the stack's own current closes
+       near the knee (v25). Below that its current goes to GND.
+     - ``coldstart`` (1.236 and 1.458 V at ss_0c with v25), ``limiter_low``; ``limiter_ramp``
+       misses at seven of nine corners (pending)
+   * - R6-2
+     - Without a fast path the clamp overshoots by 0.16 to 0.50 V on the 5 to 9.5 V/us edge of a
+       0 dBm start, and with the capacitor removed the clamp run at ss_0c never settled.
+     - Serious
+     - The switched feedforward closes on an edge before VOUT reaches the knee, because its
+       enable follows a capacitive copy of the stack tap.
+     - ``limiter_edge`` (1.69 to 1.91 V at eight corners, 1.969 V at ss_0c_low, pending),
+       ``clamp`` and ``stress``, and ``make clamp-modes`` (RF gap and BAND change at ss_0c and
+       ff_70c: VOUT 1.868 V at most, but 2.048 V of stress in the bank after the gap at ss_0c)
+   * - R6-3
+     - A small load step while clamped moves VOUT by 0.5 to 1.4 mV, under the RF ripple, so the
+       planned overshoot and peak-ratio limits cannot be read.
+     - Serious
+     - The clamp run steps its load once settled, VOUT is read as one-period means, and the row
+       holds the first undershoot over the first excursion (20 mV or more) to 0.236.
+     - ``tests/test_step.py`` (damped sines of damping 0.35 and 0.45 under 9 mV of ripple) and
+       ``clamp_step``, pending: with v25 a 25 uA step moves VOUT by only 3 to 10 mV
+   * - R6-4
+     - Clamp runs at 915 MHz took 1,000 to 1,666 core-seconds, and separate step runs would add six
+       more.
+     - Minor
+     - The step is applied inside the clamp run, and ngspice stops each run after a fixed count of
+       time points, which then fails its rows.
+     - ``clamp`` (``max_points`` in ``benches/clamp.sp``; 307 to 548 core-seconds a run), CI time in
+       the README
+   * - R6-5
+     - A longer diode stack cannot hold the DC window: four diodes move about 0.36 V a decade at
+       70 C and 0.13 V each between ss_0c and ff_70c.
+     - Minor
+     - The stack stays at two diodes against a thick-oxide NMOS reference, swept at the nine
+       corners before any clamp run.
+     - ``ilim`` and ``limiter_low`` in ``signoff/kanrex.toml`` and ``signoff/kanrex_crossings.toml``

@@ -253,12 +253,11 @@ def test_missing_parameter_fails():
         parameter(DECK, "freq")
 
 
-def test_clamp_deck_limit_covers_its_run():
-    deck = read_deck(CLAMP_DECK)
-    step_time, stop, limit = (parameter(deck, name)
-                              for name in ("step_time", "step_stop", "max_points"))
+@pytest.mark.parametrize("high, frequency", [(False, 433e6), (True, 915e6)])
+def test_clamp_deck_limit_covers_its_run(high, frequency):
+    step_time, stop, limit = post.step_parameters(read_deck(CLAMP_DECK), high)
     assert 0 < step_time < stop
-    assert limit > 30 * 915e6 * stop
+    assert limit > 30 * frequency * stop
 
 
 def test_step_out_of_the_clamp_is_refused():

@@ -227,6 +227,126 @@ v24 settled and timed at every corner, `cells/kanrex_limiter.spice` stays at v13
 case stays on the pending list. v24, the clamp run with its power step, that step judge and its
 tests are in commit d3bad4f. The clamp run now steps its load instead (Benches).
 
+### v25: nothing below the knee
+
+v24 still coupled VOUT to the shunt gate through 1 pF at every level, and the shunt mirror copies
+that current 200 times. On a 0.1 V/us ramp from 0 to 1.2 V the limiter alone sank 34, 77 and 82 uA
+at tt_27c, ss_0c and ff_70c, and in the cold-start run at ss_0c it took more than the load. v25
+keeps v24's DC path and changes two things.
+
+- **One unit a side in the reference mirror.** With five units a side the mirror put about 110 fF
+  of gate on rd, which a rising VOUT drags up. On a 0.1 V/us ramp the chain could not pull rd down
+  fast enough, the reference current fell far below its DC value near 1.1 V, and the comparator
+  tripped there at ff_70c (89 uA with the fast path removed). One unit a side keeps the same 1:1
+  ratio and the same DC window, and the comparator alone then held every ramp to 0.26 uA or less
+  at all nine corners.
+- **The fast path is switched in by the stack's own current.** The 1 pF and its 65 kOhm now reach
+  the shunt gate through an NMOS switch (XSW); while it is open the current goes to GND through
+  XDUMP. XSW closes when en rises, and en rises when XMF, twice the stack current, outruns two
+  reference units (XPU). That happens a little below the comparator's trip in DC. XMF looks at
+  tapf, a capacitive copy of tap that follows a fast edge at once and returns to tap through XRT in
+  well under a microsecond, so on an edge the switch closes before VOUT reaches the knee. The sense
+  stack moved to l = 16 to pay for XMF's current at 1.3 V.
+
+The limiter alone (`benches/limiter.sp`, `signoff sim signoff/kanrex.toml limiter --corner
+CORNER` and the same bench in `signoff/kanrex_crossings.toml`, schematic) gives the rows below.
+ilim and clamp_loop come from their own benches on the same cell.
+
+| Corner | limiter_low (uA) | limiter_ramp (uA) | limiter_edge (V) | V at 1 uA (V) | V at 0.5 mA (V) | ilim (uA) | clamp_loop (deg) |
+|---|---|---|---|---|---|---|---|
+| tt_27c | 0.101 | 19.9 | 1.823 | 1.580 | 1.676 | 0.101 | 75.8 |
+| ss_0c | 0.056 | 0.208 | 1.908 | 1.690 | 1.736 | 0.056 | 78.1 |
+| ff_70c | 0.1999 | 15.2 | 1.730 | 1.430 | 1.583 | 0.1999 | 78.6 |
+| ss_70c | 0.092 | 35.7 | 1.867 | 1.551 | 1.637 | 0.092 | 75.1 |
+| ff_0c | 0.122 | 11.2 | 1.796 | 1.590 | 1.701 | 0.122 | 76.8 |
+| sf_27c | 0.171 | 10.5 | 1.780 | 1.441 | 1.630 | 0.171 | 69.8 |
+| fs_27c | 0.058 | 9.9 | 1.907 | 1.700 | 1.731 | 0.058 | 82.7 |
+| ss_0c_low | 0.056 | 0.172 | 1.969 | 1.690 | 1.736 | 0.056 | 86.5 |
+| ff_70c_high | 0.1999 | 20.0 | 1.693 | 1.430 | 1.583 | 0.1999 | 68.1 |
+
+limiter_low, ilim and clamp_loop hold at all nine corners, so the sf_27c case is closed.
+limiter_edge holds at eight; at ss_0c_low it reaches 1.969 V. ilim at ff_70c is 0.19987 uA, 0.13 nA
+under the limit: XMF's current flows below the knee and uses up what the longer stack saved.
+limiter_ramp holds only at ss_0c and ss_0c_low. At the other corners en rises on the ramp before
+VOUT reaches 1.2 V: at tt_27c near 1.05 V, and at ff_70c it follows VOUT from about 0.65 V, so the
+shunt draws 1.2 uA at 0.8 V and 15 uA at 1.2 V (below, Limits still missed).
+
+**The first v25 oscillated in the clamp.** Without XFB, en followed the small dips of a clamped
+VOUT near the knee and switched the fast path off and on. In the macro's clamp runs at tt_27c and
+ss_0c, 433 MHz, VOUT then swung by 60 to 110 mV with a period near 2 us and never settled, and the
+limiter alone fed from 8 kOhm and 2.0 to 2.2 V swung by 0.26 to 0.43 V. The 8 kOhm edge bench did
+not show it, because at 3.2 V the shunt carries about 180 uA and en stays high. XFB, a weak device
+from pd to GND gated by en, gives the enable a few tens of mV of hysteresis, and the 2 V runs then
+settle at every corner tried (tt_27c, ss_0c, ff_70c, ss_70c, sf_27c, fs_27c). A stronger XFB
+(0.42/8 um) made the DC solution of the enable path-dependent: at ff_0c it settled with en high at
+1.3 V (0.206 uA), and the loop bench at fs_27c found 32 deg from an operating point with en low.
+
+What was tried on the way, each on the limiter alone at the nine corners:
+
+| Attempt | Result |
+|---|---|
+| PMOS steering pair fed by the feedforward current, tap against a copy of the reference | below 0.9 V the reference copy carries no current, so the pair steered into the shunt gate (ramp 6 to 270 uA) |
+| the feedforward always on, a clamp NMOS on the shunt gate released by the detector | below about 0.7 V the clamp's gate cannot turn it on, and the feedforward lifts the shunt gate with VOUT (ramp 2 to 3 uA at 0.55 to 0.75 V) |
+| release detector with a single long mirror from tap | the mirror's channel charge pumped the detector node 0.6 V above VOUT on a fast edge, and the release came at 2.2 V |
+| chain holds of 8 x 8 um | ramps held, but on an edge the held chain carries five times its DC current and the enable came late (edge 2.3 to 2.75 V); after an overshoot the chain stays off and holds VOUT near 1.3 V for microseconds |
+| an hvt PMOS at the enable's input | limiter_ramp held at all nine corners, limiter_edge 2.07 to 2.24 V |
+| enable made regenerative (a latch) | bistable over 1.1 to 1.4 V in DC, where the latched state draws 0.1 uA more (limiter_low 0.23 to 0.37 uA) |
+| a rate path (the dump current mirrored onto the enable node) | edges held, the ramp path opened at 1 uA of feedforward current |
+| v25 without XFB | edge, DC window, ilim and loop at all nine corners, ramp at two, but it oscillated in the clamp (above) |
+| v25 (cell) | DC window, ilim and loop at all nine corners, edge at eight, ramp at two |
+
+### v25 in the macro
+
+Clamp runs with v25 (`signoff sim signoff/kanrex.toml clamp --corner CORNER`, extracted rectifier
+and bias network, six runs at once). The load step of 25 uA comes at 11 us at 433 MHz and at 8 us
+at 915 MHz, because at ff_70c, 433 MHz, VOUT still crept by 3 mV at 8 us; the runs end 4 us later.
+Trantime is each run's `rusage` figure, with six to eight runs on the machine.
+
+| Corner, band | clamp (V) | stress (V) | first excursion of the step (mV) | clamp_step | trantime (s) |
+|---|---|---|---|---|---|
+| tt_27c, 433 MHz | 1.693 | 1.800 | no value: VOUT not settled 4 us after the step | no value | 307 to 326 |
+| tt_27c, 915 MHz | 1.712 | 1.739 | 5.23 | no value (under 20 mV) | 527 to 548 |
+| ss_0c, 433 MHz | 1.836 | 1.836 | 2.99 | no value (under 20 mV) | 307 to 326 |
+| ss_0c, 915 MHz | 1.849 | 1.849 | 2.98 | no value (under 20 mV) | 527 to 548 |
+| ff_70c, 433 MHz | 1.287 | 1.651 | no value: still 0.25 mV to come before the step | no value | 307 to 326 |
+| ff_70c, 915 MHz | 1.504 | 1.621 | 9.91 | no value (under 20 mV) | 527 to 548 |
+
+clamp and stress hold at every corner and band, and each run stays within 600 core-seconds. With the
+fast path switched in, the clamped loop is stiff: 25 uA moves VOUT by 3 to 10 mV at its first
+excursion, and at tt_27c, 433 MHz, the macro's surplus at 0 dBm is only about 30 uA (a 30 uA step
+there pulled VOUT out of the clamp to 1.555 V), so no load step that stays in the clamp reaches the
+20 mV the judge needs. At ff_70c, 433 MHz, VOUT sits at 1.29 V, below the limiter's knee, so the
+limiter is not in the loop at all (the core's loss at that swing, a separate finding). clamp_step
+stays on the pending list with these figures.
+
+Cold start with v25 (`signoff sim signoff/kanrex.toml coldstart --corner CORNER`, extracted
+blocks; these runs used v25 before XFB was added, which changes nothing below the knee):
+
+| Corner | 433 MHz (V) | 915 MHz (V) | after the RF gap, 433 MHz (V) |
+|---|---|---|---|
+| tt_27c | 1.513 | 1.468 | 1.512 |
+| ss_0c | 1.236 | 1.458 | |
+| ff_70c | 1.361 | 1.335 | 1.361 |
+
+coldstart now holds at every corner and both bands, against 0.790 and 0.865 V at ss_0c with v13.
+`make coldstart-power` was not rerun, so the lowest cold-start power against the tuned
+sensitivity is not known for v25.
+
+Clamp runs across a mode change (`make clamp-modes`, `sweeps/clamp_modes.toml`, 433 MHz, 0 dBm
+available, 1 MOhm, extracted blocks, outside CI): a 2 us RF gap at 5 us, and BAND open until 5 us
+and grounded after. "Before" is the peak before 5 us.
+
+| Corner, mode | peak before (V) | peak after (V) | stress (V) |
+|---|---|---|---|
+| ss_0c, RF gap | 1.836 | 1.840 | 2.048 (bank, xinvp and xclampshunt) |
+| ss_0c, BAND change | 1.787 | 1.868 | 1.905 |
+| ff_70c, RF gap | 1.269 | 1.295 | 1.655 |
+| ff_70c, BAND change | 1.528 | 1.456 | 1.657 |
+
+VOUT stays under 1.95 V in all four, but after the RF gap at ss_0c a device in the bank's VG pump
+sees 2.048 V between its terminals when the RF returns, over the 1.95 V stress limit. The stress
+row's own run (from 0 V) does not show it.
+
 ## Bank and VG pump
 
 **The pump stalled at 0.33 V (ss_0c) and 0.03 V (tt_27c).** nfet_03v3_nvt at L = 0.5 um has its
@@ -802,6 +922,23 @@ a fixed 65 kOhm against a shunt-gate conductance that moves with the corner, and
 tt_27c is its lightly damped case. The next step is a feedforward whose resistance tracks the shunt
 mirror's diode (a MOS in triode biased from the same current) in place of the poly resistor.
 
+**limiter_ramp (1 uA or less on a 0.1 V/us ramp from 0 to 1.2 V, limiter alone).** The fast
+path's enable must stay low on a slow ramp and rise within about 20 ns on a 10 V/us edge, at every
+corner, from currents of tens of nA. Every enable tried so far trades one against the other
+(table in Limiter, v25). Three recorded attempts on the limiter alone at the nine corners:
+
+| Attempt | limiter_ramp | limiter_edge | Why it was left |
+|---|---|---|---|
+| 1: detector input an hvt PMOS, tap copy at 8/18 of VOUT | 0.17 to 0.52 uA, met at all nine | 2.07 to 2.24 V | the enable comes about 100 ns late on an edge |
+| 2: regenerative enable (strong feedback device) | met at ss_0c only | 1.57 to 1.84 V | bistable in DC, 0.23 to 0.37 uA at 1.3 V |
+| 3: v25 as built (weak feedback, twice the stack current against two reference units) | 0.17 to 0.21 uA at ss_0c and ss_0c_low, 10 to 36 uA elsewhere | 1.69 to 1.97 V | at low VOUT neither the reference copy nor the stack copy carries current, so the enable node floats and drifts low, and en rises before 1.2 V |
+
+What the next attempt needs is a pull-up on the enable node that is strong below about 1 V and
+gone near the knee, drawing nothing at 1.3 V. With v25 the slow rise of a cold start still passes
+(coldstart), because the enable closes near 1.05 V at tt_27c, near 0.65 V at ff_70c and above
+1.2 V at ss_0c, and at the cold start's own pace of 25 to 200 mV/us the fast path then takes 5 to
+40 uA only once VOUT is that high.
+
 **pce433 (at least 40% at every corner).** Each attempt was measured in the whole macro at tt_27c
 by the pce433 bench:
 
@@ -832,7 +969,9 @@ The next attempt needs less fixed capacitance at 915 MHz (fewer shorted pump cou
 or a narrower floating switch with a lower-loss gate drive) and a VG that settles with the pump
 throttled.
 
-**coldstart at ss_0c (at least 1 V 10 us after RF starts).** With the first core the macro reached
+**coldstart at ss_0c (at least 1 V 10 us after RF starts), now met.** With limiter v25 the row
+holds at every corner (Limiter, v25 in the macro); what follows is how it was missed before. With
+the first core the macro reached
 0.36 V at ss_0c (433 MHz), with the stage rails unbalanced after the bank retuned at about 4 us. The
 rebuilt bias network gives 0.74 V (433 MHz) and 0.88 V (915 MHz) at ss_0c, and 1.10 V and 1.30 V or
 more at tt_27c and ff_70c. At ss_0c the bank retunes only 4 to 6 us after the RF starts, which leaves
