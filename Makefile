@@ -72,7 +72,7 @@ test: pytest signoff
 
 # the shortest benches at the corner crossings, outside CI: the macro, then each drawn block alone
 crossings: layout
-	signoff sim sweeps/crossings.toml ilim loop iq pgood main coldstart --corner $(CROSSINGS) \
+	signoff sim sweeps/crossings.toml limiter ilim loop iq pgood main coldstart --corner $(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out build/crossings || [ $$? -eq 1 ]
 	$(PYTHON) -m kanrex.table build/crossings/spec
 	signoff sim sweeps/rect_crossings.toml rect_leak --corner $(CROSSINGS) -j $(JOBS) \

@@ -63,42 +63,50 @@ the pending list.
 ### Transistors
 
 
-Every figure below comes from the CI run of `make test` on commit 0967760, on a clean clone with an
+Every figure below comes from the CI run of `make test` on commit d5044cc, on a clean clone with an
 empty HOME (`signoff run signoff/kanrex.toml`, verdict SIGNOFF OPEN: every failing row is on the
 pending list). The rectifier core and the bias network are drawn and **extracted** (capacitance
-only), while the bank, the limiter and the detector are schematic with estimated wire loads. Each
-cell is the worst value at that corner, over both bands where a row has them and over all 30
-mismatch samples for yield433. The table was printed by `python3 doc/results_table.py` from that
-run's `spec/values.csv`, before the model was built.
+only), while the bank, the limiter and the detector are schematic with estimated wire loads, so
+signoff's "met on the schematic" covers rows whose core was extracted. Each cell is the worst value
+at that corner, over both bands where a row has them and over all 30 mismatch samples for
+yield433. The table was printed by `python3 doc/results_table.py` from that run's
+`spec/values.csv`. The model rows have no value at ss_0c and ff_70c, and model_span reads 6.93 dB
+at tt_27c, from a model fitted before limiter v25 was built.
 
 | Row | Limit | tt_27c | ss_0c | ff_70c |
 |---|---|---|---|---|
-| main_tt | >= 1 V | 1.375 |  |  |
-| main | >= 1 V | 1.375 | 1.377 | 1.25 |
-| sens433 | <= -13 dBm | -15.17 | -14.91 | -14.84 |
+| main_tt | >= 1 V | 1.373 |  |  |
+| main | >= 1 V | 1.373 | 1.372 | 1.249 |
+| sens433 | <= -13 dBm | -15.17 | -14.9 | -14.84 |
 | sens915 | <= -11 dBm | -16.16 | -16.31 | -15.34 |
-| pce433 | >= 40 % | 37.71 | 37.73 | 32.16 |
-| yield433 | >= 1 V |  | 1.518 |  |
-| clamp | <= 1.95 V | 1.689 | 1.826 | 1.476 |
-| ilim | <= 0.2 uA | 0.06021 | 0.0245 | 0.1394 |
-| iq | <= 0.5 uA | 0.207 |  |  |
-| clamp_loop | >= 45 deg | 98.58 | 96.89 | 100.2 |
-| coldstart | >= 1 V | 1.091 | 0.7898 | 1.223 |
+| pce433 | >= 40 % | 37.63 | 37.47 | 32.1 |
+| yield433 | >= 1 V |  | 1.515 |  |
+| clamp | <= 1.95 V | 1.712 | 1.849 | 1.504 |
+| ilim | <= 0.2 uA | 0.1012 | 0.05618 | 0.1999 |
+| iq | <= 0.5 uA | 0.2335 |  |  |
+| clamp_loop | >= 45 deg | 75.77 | 78.06 | 78.65 |
+| coldstart | >= 1 V | 1.378 | 1.21 | 1.314 |
 | pgood_start | >= 1 | 1 | 1 | 1 |
-| model_span | >= 8 dB |  |  |  |
+| model_span | >= 8 dB | 6.928 |  |  |
 | model_agree | <= 1 dB |  |  |  |
-| s11 | <= -10 dB (stretch) | -6.55 (915 MHz only) | -4.28 | -7.03 |
-| pce60 | >= 60 % (stretch) | 37.71 |  |  |
-| stress | <= 1.95 V | 1.784 | 1.826 | 1.64 |
+| s11 | <= -10 dB (stretch) |  |  |  |
+| pce60 | >= 60 % (stretch) | 37.63 |  |  |
+| stress | <= 1.95 V | 1.8 | 1.849 | 1.651 |
+| clamp_step | <= 0.236 |  |  |  |
+| limiter_low | <= 0.2 uA | 0.1012 | 0.05618 | 0.1999 |
+| limiter_ramp | <= 1 uA | 19.87 | 0.2084 | 15.17 |
+| limiter_edge | <= 1.95 V | 1.823 | 1.908 | 1.73 |
 | pgood_rise | <= 0.95 V | 0.8559 | 0.9323 | 0.743 |
 | pgood_fall | >= 0.6 V | 0.7762 | 0.8516 | 0.674 |
 | pgood_hysteresis | >= 0.05 V | 0.07964 | 0.08072 | 0.06898 |
-| pgood_spread | <= 0.02 V | 0.00165 (30 samples) |  |  |
+| pgood_spread | <= 0.02 V | 0.001646 (30 samples) |  |  |
+| model_vout_error | <= 50 mV |  |  |  |
 
-signoff prints no value for a row when one of its runs gives none, so the s11 cells are the worst
-of the values its bench printed. At tt_27c, 433 MHz, its held run at 0.6 V was still drifting
-after five continuations (0.83 uA still to come against 0.5 uA), so that run gave no value; the
-stretch row gates nothing. The whole CI took 2215 s (37 minutes) on this 8-core machine. That is the last CI run that was finished here: a CI run of the commit that adds the model was started on a clean clone and stopped before its macro configuration had finished, so the time with the model bench (665 to 995 core-seconds a corner at tt_27c and ff_70c) and its fault is not yet measured.
+The s11 stretch row printed no value at tt_27c, 433 MHz (its held run at 0.6 V was still 0.83 uA
+from settled after five continuations); it gates nothing. That CI run took 2924 s (48.7 minutes) on
+this 8-core machine, over the 45-minute aim. The s11 runs are scheduled last and their slowest one
+(ss_0c, 915 MHz, eight runs, 757 s) ended the run, so the commit after it lets the stretch row's
+held runs stop at 2 uA instead of 0.5 uA and moves the 915 MHz clamp step to 7 us.
 
 Since the CI run of c0467b7 the benches integrate trapezoidally at 30 points a period and not with
 gear, whose numerical damping read the tank's output about 5% low (`doc/design_notes.md`, Benches).
@@ -108,18 +116,39 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
 
 - pce433: 37.7 / 37.7 / 32.2% against 40%, with the first-cut bank. A rebuilt bank met it on the
   schematic (55.9 / 56.9 / 46.4%), but it is not in the macro yet (`doc/design_notes.md`).
-- coldstart at ss_0c: 0.790 V (433 MHz) and 0.865 V (915 MHz) after 10 us.
-- the limiter at sf_27c in `signoff/kanrex_crossings.toml`: 207 uA at 1.3 V.
-- the model rows (above) and the model's fault;
-- clamp_step, the damping of the clamp loop from a load step in the clamp run. At tt_27c, 433
-  MHz, the step at 6 us comes before VOUT has settled, so the clamp run gives no value for
-  clamp_step, clamp or stress, and the step's timing is still to be set at every corner
-  (`doc/design_notes.md`, Benches);
+- limiter_ramp: the limiter alone sinks 15 to 36 uA on a 0.1 V/us ramp to 1.2 V at seven of nine
+  corners (0.17 to 0.21 uA at ss_0c and ss_0c_low), because the fast path's enable node floats at
+  low VOUT. The cold start is slower than that ramp and now holds at every corner.
+- limiter_edge at ss_0c_low in `signoff/kanrex_crossings.toml`: 1.969 V against 1.95 V.
+- clamp_step: with limiter v25 the clamped loop is stiff, and a 25 uA load step moves VOUT by only 3
+  to 10 mV, under the 20 mV the step judge needs. A larger step leaves the clamp at tt_27c,
+  433 MHz. At ff_70c, 433 MHz, VOUT sits below the limiter's knee at 0 dBm.
+- the model rows (above) and the model's fault. The model was fitted on limiter v13 and has not
+  been refitted on v25.
 - the datasheet, which `make datasheet` writes from a CI run's signoff folder, not yet made from a
   CI run of this commit.
 
-**Cold start against the tuned sensitivity (433 MHz, available power).** The lowest available
-power from which the macro, every node at 0 V, reaches 1 V within 10 us was swept in 0.5 dB steps
+**Limiter v25.** The shunt limiter keeps the thick-oxide NMOS reference of v24 through a one-unit
+PMOS mirror a side, and its 1 pF feedforward to the shunt gate is switched in by the stack's own
+current near the knee, so a slowly rising VOUT below the knee sees nothing of it. Measured on the
+limiter alone (`benches/limiter.sp`, schematic) at the nine corners:
+
+| Row | Limit | Worst of nine corners | Where |
+|---|---|---|---|
+| limiter_low (largest DC current, 0 to 1.3 V) | 0.2 uA or less | 0.19987 uA | ff_70c, ff_70c_high |
+| limiter_ramp (0 to 1.2 V at 0.1 V/us) | 1 uA or less | 35.7 uA (met only at ss_0c and ss_0c_low) | ss_70c |
+| limiter_edge (8 kOhm, 20 pF, 1 MOhm, 3.2 V step) | 1.95 V or less | 1.969 V (1.908 V at ss_0c) | ss_0c_low |
+| ilim | 0.2 uA or less | 0.19987 uA | ff_70c, ff_70c_high |
+| clamp_loop | 45 deg or more | 68.1 deg | ff_70c_high |
+
+The VOUT at which the limiter alone sinks 1 uA is 1.580 / 1.690 / 1.430 V and 0.5 mA is 1.676 /
+1.736 / 1.583 V at tt_27c / ss_0c / ff_70c (`limiter.knee_1u_v` and `knee_500u_v`). The table of
+every corner, the clamp runs and the runs across an RF gap and a BAND change (`make clamp-modes`:
+VOUT 1.868 V at most, but 2.048 V of device stress in the bank after a 2 us gap at ss_0c) are in
+`doc/design_notes.md` (Limiter, v25).
+
+**Cold start against the tuned sensitivity (433 MHz, available power), with limiter v13.** This
+sweep was not rerun with limiter v25. The lowest available power from which the macro, every node at 0 V, reaches 1 V within 10 us was swept in 0.5 dB steps
 by `make coldstart-power` on commit 0967760 (extracted blocks). The tuned 1 V sensitivity is the
 sens433 bench's available power in the CI run above.
 
@@ -136,7 +165,9 @@ bank retunes late and the core's bias nodes charge slowly from rest (coldstart i
 Crossings: `make crossings` ran main, coldstart, ilim, iq, loop and pgood of the macro and each
 drawn block's own row at the six crossings; the table is in `doc/design_notes.md`. main holds at
 all six (1.012 V at sf_27c the least), and coldstart misses wherever the NMOS are slow. Not run:
-per-block mismatch of the bank and the limiter.
+per-block mismatch of the bank and the limiter. With limiter v25 only the limiter's own benches
+(limiter, ilim, loop) were run at the six crossings; `make crossings` was not rerun as a whole, and
+the clamp runs with their step were not made at the crossings.
 
 Other points a user should know:
 
@@ -185,6 +216,7 @@ make layout       # draws kanrex_rect and kanrex_vbias in Magic into build/layou
 make plots        # the layout pictures in doc/plots/ (needs the klayout Python module)
 make crossings    # the shortest benches at the six corner crossings, outside CI
 make coldstart-power  # lowest available power for a cold start within 10 us at 433 MHz, outside CI
+make clamp-modes  # clamp runs across a 2 us RF gap and a BAND change at ss_0c and ff_70c, outside CI
 make datasheet RUN=build/signoff/kanrex  # doc/datasheet.md and its curves from that run, see below
 make test         # the Python tests, then signoff run on every configuration in signoff/
 ```
