@@ -24,8 +24,6 @@ PAV_RANGE = (-30.0, 3.0)
 VOUT_RANGE = (0.05, 1.9)
 BELOW_KNEE = 1.5
 S11_VOUT_TOLERANCE = 20e-3
-# the stretch row's held runs guide a free run held to 20 mV, so they may stop at 2 uA
-S11_GUIDE_TOLERANCE = 2e-6
 RATIO_GUESS_DB = -2.5
 FREE_WINDOW = 0.5e-6
 KNEE_VOUT = 1.4
@@ -49,13 +47,13 @@ def start_nodes(vout, tuned_vg):
 
 
 def settled_run(bench, band, pav_dbm, duration, hold=None, nodes=None, window=None,
-                vout_tolerance=VOUT_TOLERANCE, guide_tolerance=GUIDE_TOLERANCE):
+                vout_tolerance=VOUT_TOLERANCE):
     """A run, continued from its own end until it is judged settled.
 
     Held runs only guide a search, so they are judged against GUIDE_TOLERANCE. Every
     figure that a row judges comes from a free-running run held to 2 mV at VOUT.
     """
-    extra = ({"hold_tolerance": guide_tolerance} if hold is not None
+    extra = ({"hold_tolerance": GUIDE_TOLERANCE} if hold is not None
              else {"vout_tolerance": vout_tolerance})
     result = bench.run(band, pav_dbm, duration, hold=hold, nodes=nodes, window=window, **extra)
     next_duration = NEXT_DURATION + (window or 0)
@@ -82,15 +80,13 @@ def bounded(value, limits, what):
     return value
 
 
-def held(bench, band, pav_dbm, vout, nodes=None, guide_tolerance=GUIDE_TOLERANCE):
+def held(bench, band, pav_dbm, vout, nodes=None):
     bounded(pav_dbm, PAV_RANGE, "available power (dBm)")
     bounded(vout, VOUT_RANGE, "held VOUT (V)")
     if nodes is None:
         start = start_nodes(vout, band == 0)
-        return settled_run(bench, band, pav_dbm, FIRST_DURATION, vout, start,
-                           guide_tolerance=guide_tolerance)
-    return settled_run(bench, band, pav_dbm, NEXT_DURATION, vout, scale_rails(nodes, vout),
-                       guide_tolerance=guide_tolerance)
+        return settled_run(bench, band, pav_dbm, FIRST_DURATION, vout, start)
+    return settled_run(bench, band, pav_dbm, NEXT_DURATION, vout, scale_rails(nodes, vout))
 
 
 def free(bench, band, pav_dbm, vout, nodes, vout_tolerance=VOUT_TOLERANCE):
@@ -128,18 +124,17 @@ def load_line(first, second, rload, delivered_w):
 
 
 def operating_point(bench, band, target_pin_dbm=None, pav_dbm=None, vout_guess=1.0, nodes=None,
-                    ratio_guess_db=RATIO_GUESS_DB, vout_tolerance=VOUT_TOLERANCE,
-                    guide_tolerance=GUIDE_TOLERANCE):
+                    ratio_guess_db=RATIO_GUESS_DB, vout_tolerance=VOUT_TOLERANCE):
     """Free-running VOUT into the load at a delivered (or available) power: two held runs, a confirmation."""
     pav = pav_dbm if pav_dbm is not None else target_pin_dbm - ratio_guess_db
-    first = held(bench, band, pav, vout_guess, nodes=nodes, guide_tolerance=guide_tolerance)
+    first = held(bench, band, pav, vout_guess, nodes=nodes)
     if pav_dbm is None:
         pav = target_pin_dbm - first.ratio_db
     efficiency = first.vout * first.output_current(RLOAD) / first.delivered_w
     expected = math.sqrt(max(efficiency, 0.01) * rf.watts(pav + first.ratio_db) * RLOAD)
     expected = min(expected, BELOW_KNEE)
     second_vout = expected if abs(expected - first.vout) > 0.02 else first.vout + 0.05
-    second = held(bench, band, pav, second_vout, first.nodes, guide_tolerance=guide_tolerance)
+    second = held(bench, band, pav, second_vout, first.nodes)
     vout = second.vout
     for _ in range(3):
         if pav_dbm is None:
@@ -268,8 +263,7 @@ def s11_bench(band):
     bench = Bench(f"s11_{band}")
     # S11 is a stretch row that gates nothing, so its run is held to 20 mV at VOUT, not 2 mV
     confirm = operating_point(bench, band, pav_dbm=-15.0, vout_guess=0.6,
-                              vout_tolerance=S11_VOUT_TOLERANCE,
-                              guide_tolerance=S11_GUIDE_TOLERANCE)
+                              vout_tolerance=S11_VOUT_TOLERANCE)
     figure("s11_db", rf.s11_db(confirm.port_w, confirm.available_w))
     figure("pin_dbm", confirm.pin_dbm)
 

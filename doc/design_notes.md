@@ -300,6 +300,7 @@ What was tried on the way, each on the limiter alone at the nine corners:
 Clamp runs with v25 (`signoff sim signoff/kanrex.toml clamp --corner CORNER`, extracted rectifier
 and bias network, six runs at once). The load step of 25 uA comes at 11 us at 433 MHz and at 8 us
 at 915 MHz, because at ff_70c, 433 MHz, VOUT still crept by 3 mV at 8 us; the runs end 4 us later.
+To save CI time the 915 MHz step was then moved to 7 us (run 11 us).
 Trantime is each run's `rusage` figure, with six to eight runs on the machine.
 
 | Corner, band | clamp (V) | stress (V) | first excursion of the step (mV) | clamp_step | trantime (s) |
@@ -579,7 +580,8 @@ it is bounded by that band over the first ring peak. The run grew from 14 to 16.
 20 us run at 915 MHz and ss_0c took more than the 30 minutes that signoff allows a run.
 
 **clamp_step judges a load step.** A power step moves a clamped VOUT by less than its ring, so the
-clamp run now draws a further 30 uA from VOUT (`Istep`, 20 ns edge) at 6 us and stops at 10 us.
+clamp run now draws a further 25 uA from VOUT (`Istep`, 20 ns edge) at 11 us at 433 MHz and at
+7 us at 915 MHz, and stops 4 us later (first values: 30 uA at 6 us, run to 10 us).
 The post judges the settling before the step and at the end of the run, both to 0.2 mV over 2 us
 windows, then follows the one-period means of VOUT against the final level. The first excursion
 is the first lobe of that deviation past the final level, and the undershoot is the next lobe on the
@@ -591,8 +593,9 @@ more than 0.01. A response that approaches its new level from the old one and pa
 than 20 mV, as a first-order loop does, takes that approach as its first excursion, so a plain
 approach reads 0. A step larger than the macro's surplus current would read 0 the same way,
 because it pulls VOUT out of the clamp to a new level. The post therefore refuses a settled change
-of more than half the first excursion. Step time, step current and run length are first values
-and are still to be set from runs at every corner and band.
+of more than half the first excursion. The peak and stress figures are printed whatever the step
+gives, once VOUT has settled to 2 mV before the step, so that an unreadable step leaves only
+clamp_step without a value.
 
 | Figure | Meaning |
 |---|---|
@@ -921,6 +924,13 @@ finished, and the six crossings were not run. The damping of v24 comes from
 a fixed 65 kOhm against a shunt-gate conductance that moves with the corner, and the ring at
 tt_27c is its lightly damped case. The next step is a feedforward whose resistance tracks the shunt
 mirror's diode (a MOS in triode biased from the same current) in place of the poly resistor.
+With the load-step judge, two more runs: v25 without XFB oscillated in the clamp at tt_27c and
+ss_0c, 433 MHz (never settled), and v25 settles at every corner and band, but a 15 uA step (with
+XFB at 0.42/8 um) moved VOUT by 1.7 to 5.9 mV, and a 25 uA step on the cell as built by 3.0 to
+9.9 mV, under the 20 mV the judge needs
+(Limiter, v25 in the macro). A step that moves the stiffer loop by 20 mV would need more current
+than the macro's surplus at 0 dBm at tt_27c, 433 MHz, so the next attempt is a step in available
+power, which raises the surplus rather than drawing on it.
 
 **limiter_ramp (1 uA or less on a 0.1 V/us ramp from 0 to 1.2 V, limiter alone).** The fast
 path's enable must stay low on a slow ramp and rise within about 20 ns on a 10 V/us edge, at every
