@@ -106,9 +106,11 @@ The s11 stretch row printed no value at tt_27c, 433 MHz (its held run at 0.6 V w
 from settled after five continuations); it gates nothing. That CI run took 2924 s (48.7 minutes) on
 this 8-core machine, over the 45-minute aim. The s11 runs are scheduled last and their slowest one
 (ss_0c, 915 MHz, eight runs, 757 s) ended it. A second CI run (commit 9a262de) let the stretch row's
-held runs stop at 2 uA instead of 0.5 uA and moved the 915 MHz clamp step from 8 to 7 us. It was
-slower, not faster: at ss_0c, 915 MHz, the first held run stopped while its current still drifted,
-the load line put the free run at 0.32 V, and the free run then climbed through five continuations.
+held runs stop at 2 uA instead of 0.5 uA and moved the 915 MHz clamp step from 8 to 7 us. It passed
+but took 4118 s: at ss_0c, 915 MHz, the first held run stopped while its current still drifted, the
+load line put the free run at 0.32 V, and the free run climbed through its continuations until
+signoff's 30-minute limit ended it (the stretch row then had no value there). Every gating row gave
+the same figure as in the first run.
 The s11 change is therefore undone, and the 915 MHz clamp step stays at 7 us. CI time is still over
 the aim; s11 (about 2,600 core-seconds) and the model bench (about 3,800) are where it can be cut.
 
