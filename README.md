@@ -109,8 +109,8 @@ this 8-core machine, over the 45-minute aim. The s11 runs are scheduled last and
 held runs stop at 2 uA instead of 0.5 uA and moved the 915 MHz clamp step from 8 to 7 us. It passed
 but took 4118 s: at ss_0c, 915 MHz, the first held run stopped while its current still drifted, the
 load line put the free run at 0.32 V, and the free run climbed through its continuations until
-signoff's 30-minute limit ended it (the stretch row then had no value there). Every gating row gave
-the same figure as in the first run.
+signoff's 30-minute limit ended it (the stretch row then had no value there). Every other row gave the
+same figure as in the first run, except model_span at tt_27c (6.82 against 6.93 dB, a pending row).
 The s11 change is therefore undone, and the 915 MHz clamp step stays at 7 us. CI time is still over
 the aim; s11 (about 2,600 core-seconds) and the model bench (about 3,800) are where it can be cut.
 
