@@ -137,7 +137,8 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
 **Limiter v25.** The shunt limiter keeps the thick-oxide NMOS reference of v24 through a one-unit
 PMOS mirror a side, and its 1 pF feedforward to the shunt gate is switched in by the stack's own
 current near the knee, so a slowly rising VOUT below the knee sees nothing of it. Measured on the
-limiter alone (`benches/limiter.sp`, schematic) at the nine corners:
+limiter alone (`benches/limiter.sp`, schematic) by `signoff sim` at the nine corners, with the cell
+of commit d5044cc (the same figures at tt_27c, ss_0c and ff_70c in its CI run):
 
 | Row | Limit | Worst of nine corners | Where |
 |---|---|---|---|
