@@ -73,15 +73,18 @@ def step_parameters(deck, high):
             parameter(deck, "max_points"))
 
 
-def stress():
-    here = folder()
+def clamp_run(here):
+    """Vectors, time, VOUT and deck lines of a clamp run; the raw file is removed once read."""
     vectors = read_raw(here / "clamp.raw")[-1]["vectors"]
     (here / "clamp.raw").unlink()
-    time = vectors["time"]
-    vout = node(vectors, "vout")
+    return vectors, vectors["time"], node(vectors, "vout"), read_deck(here / "run.sp")
+
+
+def stress():
+    here = folder()
+    vectors, time, vout, deck = clamp_run(here)
     high = float(os.environ.get("SIGNOFF_BAND", "0")) > 0.5
     period = 1 / (915e6 if high else 433e6)
-    deck = read_deck(here / "run.sp")
     try:
         step_time, stop, limit = step_parameters(deck, high)
     except ValueError as error:
@@ -124,11 +127,7 @@ def stress():
 def mode():
     """Peak VOUT and device stress of a clamp run across an RF gap or a BAND change."""
     here = folder()
-    vectors = read_raw(here / "clamp.raw")[-1]["vectors"]
-    (here / "clamp.raw").unlink()
-    time = vectors["time"]
-    vout = node(vectors, "vout")
-    deck = read_deck(here / "run.sp")
+    vectors, time, vout, deck = clamp_run(here)
     try:
         event = parameter(deck, "event_time")
     except ValueError as error:
