@@ -52,10 +52,12 @@ XDUMP cg cg GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.
 * fast path enable, from the stack's own current
 * XMF copies twice the stack current against two units of the reference, so en rises near
 * the comparator's trip. XFB gives it a little hysteresis: without it en followed the dips of a
-* clamped VOUT near the knee, and the limiter fed from 8 kOhm and 2 V oscillated by 0.26 to 0.43 V. XMF sees a copy of tap that follows a fast edge through a
-* capacitive divider; XM1 keeps the plain tap, which does not lead a slow ramp.
-XCup VOUT tapf sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ divider near the stack's 0.45
-XCdown tapf GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* clamped VOUT near the knee, and the limiter fed from 8 kOhm and 2 V oscillated by 0.26 to 0.43 V.
+* XMF sees a copy of tap that follows a fast edge through a capacitive divider; XM1 keeps the
+* plain tap, which does not lead a slow ramp. The divider is kept large against the gates on
+* tapf: at 10 x 10 um the edge at ss_0c_low, with low MIM capacitance, reached 1.969 V.
+XCup VOUT tapf sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ divider near the stack's 0.45
+XCdown tapf GND sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRT tap VOUT tapf GND sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ returns tapf to tap in well under a microsecond
 XMF0 pd tapf f1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ split, so its channel charge does not pump pd on an edge
 XMF1 f1 tapf GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
