@@ -259,13 +259,42 @@ def pce_bench():
     figure("fit_pin_dbm", pin)
 
 
+S11_PAV_DBM = -15.0
+S11_VOUT_GUESS = 0.6
+
+
 def s11_bench(band):
+    """Reflection at -15 dBm available, from a held run on the 100 kOhm load line.
+
+    S11 is a stretch row that gates nothing. Its free runs were continued up to 8 us at a time
+    while the bias nodes crept at low swing, and the slowest (ss_0c, 915 MHz) took 757 s and
+    ended the CI run. Held runs are continued 1.5 us at a time. The holding current is zero on
+    the load line, so its secant over the held runs places VOUT, and the figure comes from the
+    held run that lies within 20 mV of the crossing.
+    """
     bench = Bench(f"s11_{band}")
-    # S11 is a stretch row that gates nothing, so its run is held to 20 mV at VOUT, not 2 mV
-    confirm = operating_point(bench, band, pav_dbm=-15.0, vout_guess=0.6,
-                              vout_tolerance=S11_VOUT_TOLERANCE)
-    figure("s11_db", rf.s11_db(confirm.port_w, confirm.available_w))
-    figure("pin_dbm", confirm.pin_dbm)
+    first = held(bench, band, S11_PAV_DBM, S11_VOUT_GUESS)
+    efficiency = first.vout * first.output_current(RLOAD) / first.delivered_w
+    expected = min(math.sqrt(max(efficiency, 0.01) * first.delivered_w * RLOAD), BELOW_KNEE)
+    second_vout = expected if abs(expected - first.vout) > 0.02 else first.vout + 0.05
+    second_vout = max(second_vout, VOUT_RANGE[0])
+    runs = [first, held(bench, band, S11_PAV_DBM, second_vout, first.nodes)]
+    for _ in range(REFINEMENTS + 1):
+        # A macro that gives next to nothing at this power has its load line near 0 V, where
+        # the delivered power hardly moves with VOUT (0.007 dB between 0.6 and 0.08 V at
+        # ss_0c, 433 MHz), so it is read at the lowest VOUT a held run may take.
+        vout = max(crossing([(run.vout, run.hold_a) for run in runs]), VOUT_RANGE[0])
+        nearest = min(runs, key=lambda run: abs(run.vout - vout))
+        if abs(nearest.vout - vout) <= S11_VOUT_TOLERANCE:
+            break
+        runs.append(held(bench, band, S11_PAV_DBM, vout, nearest.nodes))
+    else:
+        raise RunError(f"no held run within {1e3 * S11_VOUT_TOLERANCE:.0f} mV of the load line "
+                       f"(nearest {nearest.vout:.3f} V against {vout:.3f} V)")
+    bench.note(f"load line at {vout:.4f} V, read from the held run at {nearest.vout:.4f} V")
+    figure("s11_db", rf.s11_db(nearest.port_w, nearest.available_w))
+    figure("pin_dbm", nearest.pin_dbm)
+    figure("vout_v", nearest.vout)
 
 
 def main(arguments):
