@@ -70,25 +70,32 @@ signoff: layout $(OSDI)
 
 test: pytest signoff
 
-# the shortest benches at the corner crossings, outside CI: the macro, then each drawn block alone
+# the limiter, detector and macro benches at the corner crossings, outside CI, then each drawn
+# block alone; a sweep that fails stops none of the others, and fails the target at the end
 crossings: layout
-	signoff sim sweeps/crossings.toml limiter ilim loop iq pgood main coldstart --corner $(CROSSINGS) \
-		--samples 0 -j $(JOBS) --out build/crossings || [ $$? -eq 1 ]
-	$(PYTHON) -m kanrex.table build/crossings/spec
+	status=0; \
+	signoff sim sweeps/crossings.toml limiter ilim loop iq pgood main coldstart clamp \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings || [ $$? -eq 1 ] \
+		|| status=1; \
+	$(PYTHON) -m kanrex.table build/crossings/spec || status=1; \
 	signoff sim sweeps/rect_crossings.toml rect_leak --corner $(CROSSINGS) -j $(JOBS) \
-		--out build/crossings_rect || [ $$? -eq 1 ]
-	cat build/crossings_rect/spec/table.md
+		--out build/crossings_rect || [ $$? -eq 1 ] || status=1; \
+	cat build/crossings_rect/spec/table.md || status=1; \
 	signoff sim sweeps/vbias_crossings.toml vbias_offset --corner $(CROSSINGS) -j $(JOBS) \
-		--out build/crossings_vbias || [ $$? -eq 1 ]
-	cat build/crossings_vbias/spec/table.md
+		--out build/crossings_vbias || [ $$? -eq 1 ] || status=1; \
+	cat build/crossings_vbias/spec/table.md || status=1; \
+	exit $$status
 
-# lowest available power at 433 MHz from which a cold macro reaches 1 V in 10 us, outside CI
-COLD_POWERS := -12,-11.5,-11,-10.5,-10,-9.5,-9,-8.5,-8,-7.5
+# lowest available power at 433 MHz from which a cold macro reaches 1 V in 10 us, beside the
+# tuned 1 V sensitivity at the same corners, outside CI
+COLD_POWERS := -13,-12.5,-12,-11.5,-11,-10.5,-10,-9.5
 coldstart-power: layout
 	signoff sim $(CONFIG) coldstart --corner tt_27c,ss_0c,ff_70c --samples 0 --at band=0 \
 		--at gap_run=0 --at pav_dbm=$(COLD_POWERS) -j $(JOBS) --out build/coldstart_power \
 		|| [ $$? -eq 1 ]
-	$(PYTHON) -m kanrex.coldpower build/coldstart_power/spec
+	signoff sim $(CONFIG) sens433 --corner tt_27c,ss_0c,ff_70c --samples 0 -j $(JOBS) \
+		--out build/coldstart_sens || [ $$? -eq 1 ]
+	$(PYTHON) -m kanrex.coldpower build/coldstart_power/spec build/coldstart_sens/spec
 
 # clamp runs at 0 dBm, 433 MHz, across a 2 us RF gap and a BAND change, outside CI
 clamp-modes: layout

@@ -1,10 +1,12 @@
 """Lowest available power from which the macro, every node at 0 V, reaches 1 V in 10 us.
 
-python3 -m kanrex.coldpower build/coldstart_power/spec
+python3 -m kanrex.coldpower build/coldstart_power/spec [build/coldstart_sens/spec]
 
 Reads the coldstart rows of a `signoff sim ... --at pav_dbm=...` sweep (values.csv) and prints,
 for each corner, the lowest swept power at which the row holds there and at every higher swept
 power. A corner where the highest swept power still misses prints that it was not reached.
+Given a sens433 run's spec folder as well, it prints the tuned 1 V sensitivity in available
+power beside it, and the gap between the two.
 """
 
 import csv
@@ -47,14 +49,33 @@ def lowest(points):
     return answer
 
 
+_AVAILABLE = re.compile(r"^pav_dbm = (-?[0-9.eE+-]+)$", re.MULTILINE)
+
+
+def tuned(path, corner):
+    """Available power of the tuned 1 V point from a sens433 run's command log."""
+    log = Path(path) / "sens433" / corner / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"{log} is missing: no sens433 run at {corner}")
+    found = _AVAILABLE.findall(log.read_text())
+    if not found:
+        raise SystemExit(f"{log} prints no pav_dbm: the sens433 run at {corner} gave no value")
+    return float(found[-1])
+
+
 def main(arguments):
-    if len(arguments) != 1:
+    if len(arguments) not in (1, 2):
         raise SystemExit(__doc__)
     for corner, points in read(arguments[0]).items():
         swept = " ".join(f"{power:g}:{vout:.3f}" for power, vout in sorted(points.items()))
         found = lowest(points)
         result = (f"{found:g} dBm available" if found is not None
                   else f"not reached up to {max(points):g} dBm available")
+        if len(arguments) == 2:
+            sensitivity = tuned(arguments[1], corner)
+            result += f", sens433 {sensitivity:.2f} dBm available"
+            if found is not None:
+                result += f", gap {found - sensitivity:.2f} dB"
         print(f"{corner}: {result}  (dBm:V {swept})")
 
 

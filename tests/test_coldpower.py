@@ -30,3 +30,20 @@ def test_read_refuses_a_run_without_powers(tmp_path):
                                          "coldstart,tt_27c band=0.0,1.1,V,schematic\n")
     with pytest.raises(SystemExit):
         coldpower.read(tmp_path)
+
+
+def test_tuned_reads_the_last_available_power(tmp_path):
+    log = tmp_path / "sens433" / "ss_0c" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("pav_dbm = -10.9\nvout_v = 1.1\npin_dbm = -14.9034\npav_dbm = -11.3376\n")
+    assert coldpower.tuned(tmp_path, "ss_0c") == -11.3376
+
+
+def test_tuned_refuses_a_run_without_a_value(tmp_path):
+    log = tmp_path / "sens433" / "tt_27c" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("bench failed: sens433_5 has not settled\n")
+    with pytest.raises(SystemExit):
+        coldpower.tuned(tmp_path, "tt_27c")
+    with pytest.raises(SystemExit):
+        coldpower.tuned(tmp_path, "ff_70c")
