@@ -273,9 +273,11 @@ added R6-1 to R6-5.
        its fault's rerun.
      - Serious
      - yield433 places its first held run at the samples' available power, which saves one of four
-       runs a sample (about a third of its cost). The s11 stretch row was not made cheaper: a single
-       free run from a guessed VOUT collapsed to 0.28 V at tt_27c, 433 MHz, and settled too slowly.
-     - CI time, not yet measured with the model
+       runs a sample (about a third of its cost). The s11 stretch row reads its figure from held
+       runs on the load line, with no free run: a single free run from a guessed VOUT had collapsed
+       to 0.28 V at tt_27c, 433 MHz, and the free runs at ss_0c, 915 MHz, took 757 s at the end of
+       CI.
+     - CI time in the README, not yet measured with the model's fault
    * - R6-1
      - The limiter conducts on a rising VOUT: its 1 pF from VOUT to the shunt gate feeds a mirror
        of gain 200, so at ss_0c, 433 MHz, 6.5 us into a cold start it drew 17.5 uA while the load
@@ -283,17 +285,20 @@ added R6-1 to R6-5.
      - Serious
      - The feedforward reaches the shunt gate through a switch that the stack's own current closes
        near the knee (v25). Below that its current goes to GND.
-     - ``coldstart`` (1.236 and 1.458 V at ss_0c with v25), ``limiter_low``; ``limiter_ramp``
-       misses at seven of nine corners (pending)
+     - ``coldstart`` at the CI corners and at the six crossings (1.097 V or more), ``make
+       coldstart-power`` (0.22 to 0.84 dB above the tuned sensitivity), ``limiter_low``;
+       ``limiter_ramp`` misses at seven of nine corners (pending)
    * - R6-2
      - Without a fast path the clamp overshoots by 0.16 to 0.50 V on the 5 to 9.5 V/us edge of a
        0 dBm start, and with the capacitor removed the clamp run at ss_0c never settled.
      - Serious
      - The switched feedforward closes on an edge before VOUT reaches the knee, because its
        enable follows a capacitive copy of the stack tap.
-     - ``limiter_edge`` (1.69 to 1.91 V at eight corners, 1.969 V at ss_0c_low, pending),
-       ``clamp`` and ``stress``, and ``make clamp-modes`` (RF gap and BAND change at ss_0c and
-       ff_70c: VOUT 1.868 V at most, but 2.048 V of stress in the bank after the gap at ss_0c)
+     - ``limiter_edge`` (1.65 to 1.91 V at the nine corners, with the tap copy's divider at
+       12 x 12 um), ``clamp`` and ``stress`` at the CI corners and in ``make crossings``, and
+       ``make clamp-modes`` (RF gap and BAND change at ss_0c and ff_70c: VOUT 1.868 V at most, but
+       2.048 V of stress in the bank's VG pump after the gap at ss_0c, pending as
+       ``bank_pump_stress``)
    * - R6-3
      - A small load step while clamped moves VOUT by 0.5 to 1.4 mV, under the RF ripple, so the
        planned overshoot and peak-ratio limits cannot be read.
@@ -301,7 +306,8 @@ added R6-1 to R6-5.
      - The clamp run steps its load once settled, VOUT is read as one-period means, and the row
        holds the first undershoot over the first excursion (20 mV or more) to 0.236.
      - ``tests/test_step.py`` (damped sines of damping 0.35 and 0.45 under 9 mV of ripple) and
-       ``clamp_step``, pending: with v25 a 25 uA step moves VOUT by only 3 to 10 mV
+       ``clamp_step``, pending: with v25 a 25 uA step moves VOUT by only 3 to 10 mV at the CI
+       corners, and ``make crossings`` gives one value, 0.280 at ss_70c, 433 MHz
    * - R6-4
      - Clamp runs at 915 MHz took 1,000 to 1,666 core-seconds, and separate step runs would add six
        more.

@@ -200,12 +200,14 @@ fundamental over the last 20 whole periods, PCE is VOUT^2/R over that power, and
 fundamental power into the network at the source (|S11|^2 = 1 - Pport/Pavailable). The code is in
 `kanrex/measure/` and its known-answer tests are in `tests/`.
 
-The searches (main, sens433, sens915, pce433, yield433, s11) hold VOUT with a source to find the
+The searches (main, sens433, sens915, pce433, yield433) hold VOUT with a source to find the
 operating point quickly, then confirm it in a free-running run into the load, and carry every node
 voltage from one run to the next. A run counts only once it is settled: the drift of two consecutive
-windows projects the error still to come, which must stay under 2 mV at VOUT (20 mV for the s11
-stretch row). Held runs only guide a search and are held to 0.5 uA of output current; their source
-drives VOUT through 10 Ohm, and each run reports the VOUT it measured. A run that is not settled is
+windows projects the error still to come, which must stay under 2 mV at VOUT. The s11 stretch row
+has no free run: it reads the reflection from the held run that lies within 20 mV of the load line,
+where the holding current crosses zero (at 0.05 V where the line lies lower). Held runs are held
+to 0.5 uA of output current. Their source drives VOUT through 10 Ohm, and each run reports the
+VOUT it measured. A run that is not settled is
 continued from its own end, and each free-running continuation is twice as long as the one before
 (up to 8 us), because a continuation restarts the RF from rest. Every RF run integrates
 trapezoidally at 30 points a period (coldstart 25) with the KLU solver. Sensitivity is bracketed on
@@ -221,7 +223,7 @@ MHz searches start with every bank node at 0 V.
 make              # builds the layouts, runs every bench at tt_27c on all cores, prints one table
 make layout       # draws kanrex_rect and kanrex_vbias in Magic into build/layout/
 make plots        # the layout pictures in doc/plots/ (needs the klayout Python module)
-make crossings    # the shortest benches at the six corner crossings, outside CI
+make crossings    # the limiter, detector and macro benches at the six corner crossings, outside CI
 make coldstart-power  # lowest available power for a cold start within 10 us at 433 MHz, outside CI
 make clamp-modes  # clamp runs across a 2 us RF gap and a BAND change at ss_0c and ff_70c, outside CI
 make datasheet RUN=build/signoff/kanrex  # doc/datasheet.md and its curves from that run, see below

@@ -348,6 +348,30 @@ VOUT stays under 1.95 V in all four, but after the RF gap at ss_0c a device in t
 sees 2.048 V between its terminals when the RF returns, over the 1.95 V stress limit. The stress
 row's own run (from 0 V) does not show it.
 
+### The edge at ss_0c_low: a larger divider
+
+v25 gave 1.969 V on the edge bench at ss_0c_low against 1.908 V at ss_0c. The two corners differ
+only in the resistor and capacitor corners, and the limiter has three kit resistors or capacitors
+on its fast path: XCff, XRff and the divider XCup and XCdown that makes tapf. A larger XCff
+(24 x 24 and 26 x 26 um) moved no edge by more than 1 mV, so the feedforward's size is not what
+limits the edge. The enable is. A larger XCup alone (11 x 11 um, a copy nearer 0.55 of VOUT) cut
+the edge to 1.61 to 1.85 V but opened the enable on the slow ramp at ss_0c (6.2 uA). Keeping the
+ratio and making both capacitors larger against the fixed gate and junction load on tapf gave the
+rows below (limiter alone, schematic, `signoff sim` at the nine corners):
+
+| Divider | limiter_edge, worst (V) | limiter_edge at ss_0c / ss_0c_low (V) | limiter_ramp at ss_0c / ss_0c_low (uA) |
+|---|---|---|---|
+| 10 x 10 um (v25) | 1.969 | 1.908 / 1.969 | 0.208 / 0.172 |
+| 12 x 12 um | 1.907 | 1.872 / 1.907 | 0.216 / 0.182 |
+| 13 x 13 um | 1.873 | 1.870 / 1.873 | 0.701 / 0.184 |
+
+The cell now has 12 x 12 um, which keeps the ramp at ss_0c where it was. limiter_low, ilim and the
+knees do not move (DC), limiter_ramp at the other seven corners stays between 10 and 36 uA, and
+clamp_loop reads 72.0, 75.4 and 74.5 deg at tt_27c, ss_0c and ff_70c (75.8, 78.1 and 78.6 deg
+before). Clamp runs of the macro at 433 MHz with it settle before the step at tt_27c (peak
+1.692 V) and ss_0c (1.834 V, against 1.836 V with v25), so the larger copy did not bring back the
+enable's oscillation in the clamp.
+
 ## Bank and VG pump
 
 **The pump stalled at 0.33 V (ss_0c) and 0.03 V (tt_27c).** nfet_03v3_nvt at L = 0.5 um has its
@@ -737,21 +761,26 @@ instead of four (about 330 instead of 500 core-seconds with four runs at once).
 ## Corner crossings
 
 Each block's shortest bench was run at the six crossings of the specification's ranges by `make
-crossings` on commit 99e7275, with the rectifier core and the bias network extracted: the macro's
-ilim, loop, iq, pgood, main and coldstart benches through `sweeps/crossings.toml`, and each drawn
-block alone through `sweeps/rect_crossings.toml` and `sweeps/vbias_crossings.toml`. main at ff_0c,
-fs_27c and sf_27c comes from a rerun of the same bench with the held runs' 10 Ohm series resistor
-(see "Trapezoidal integration rang in the held source's current" under Benches), because without
-it the held runs there never settled. The limiter and detector figures equal those of
-`signoff run signoff/kanrex_crossings.toml` in the CI run of c0467b7.
+crossings`, with the rectifier core and the bias network extracted and limiter v25 with its
+12 x 12 um divider: the macro's limiter, ilim, loop, iq, pgood, main, coldstart and clamp benches
+through `sweeps/crossings.toml`, and each drawn block alone through `sweeps/rect_crossings.toml`
+and `sweeps/vbias_crossings.toml`. The cells are those of the commit that adds clamp to the target.
 
 | Row | Limit | ss_70c | ff_0c | sf_27c | fs_27c | ss_0c, res and cap low | ff_70c, res and cap high |
 |---|---|---|---|---|---|---|---|
-| main (V) | >= 1 | 1.230 | 1.417 | 1.012 | 1.211 | 1.493 | 1.171 |
-| coldstart, 433 / 915 MHz (V) | >= 1 | 0.799 / 0.810 | 1.473 / 1.451 | 1.165 / 1.155 | 0.777 / 0.753 | 0.895 / 0.984 | 1.070 / 1.047 |
-| ilim (uA) | <= 0.2 | 0.057 | 0.073 | 207 | 0.026 | 0.024 | 0.139 |
-| iq (uA) | <= 0.5 | 0.158 | 0.270 | 38.0 | 0.203 | 0.171 | 0.321 |
-| clamp_loop (deg) | >= 45 | 97.3 | 99.9 | 99.7 | 94.7 | 98.1 | 98.8 |
+| main (V) | >= 1 | 1.229 | 1.415 | 1.350 | 1.210 | 1.490 | 1.170 |
+| coldstart, 433 / 915 MHz (V) | >= 1 | 1.097 / 1.126 | 1.490 / 1.506 | 1.468 / 1.454 | 1.234 / 1.175 | 1.357 / 1.509 | 1.152 / 1.146 |
+| coldstart after the RF gap, 433 MHz (V) | | 1.075 | 1.487 | 1.457 | 1.208 | 1.311 | 1.108 |
+| clamp, 433 / 915 MHz (V) | <= 1.95 | 1.682 / 1.692 | 1.370 / 1.693 | 1.505 / 1.553 | 1.715 / 1.820 | 1.833 / 1.865 | 1.514 / 1.498 |
+| stress, 433 / 915 MHz (V) | <= 1.95 | 1.713 / 1.692 | 1.836 / 1.792 | **2.146 / 2.129** | 1.715 / 1.820 | 1.834 / 1.865 | 1.637 / 1.617 |
+| clamp_step, 433 MHz | <= 0.236 | **0.280** | no value | no value | no value | no value | no value |
+| clamp_step, 915 MHz | <= 0.236 | no value | no value | no value | no value | no value | no value |
+| ilim (uA) | <= 0.2 | 0.092 | 0.122 | 0.171 | 0.058 | 0.056 | 0.1999 |
+| iq (uA) | <= 0.5 | 0.181 | 0.301 | 0.290 | 0.222 | 0.190 | 0.364 |
+| clamp_loop (deg) | >= 45 | 71.9 | 72.3 | 64.9 | 81.4 | 85.3 | 63.7 |
+| limiter_low (uA) | <= 0.2 | 0.092 | 0.122 | 0.171 | 0.058 | 0.056 | 0.1999 |
+| limiter_ramp (uA) | <= 1 | **35.5** | **11.0** | **10.2** | **12.5** | 0.182 | **21.0** |
+| limiter_edge (V) | <= 1.95 | 1.808 | 1.756 | 1.713 | 1.872 | 1.907 | 1.652 |
 | pgood_start | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | pgood_rise (V) | <= 0.95 | 0.736 | 0.928 | 0.917 | 0.791 | 0.932 | 0.743 |
 | pgood_fall (V) | >= 0.6 | 0.630 | 0.863 | 0.846 | 0.715 | 0.852 | 0.674 |
@@ -759,14 +788,21 @@ it the held runs there never settled. The limiter and detector figures equal tho
 | rect_leak, block alone (pA) | <= 10000 | 64.5 | 22.2 | 24.5 | 9.4 | 3.9 | 1455 |
 | vbias_offset, block alone (mV) | >= 20 | 244.2 | 275.0 | 242.6 | 210.0 | 210.7 | 306.8 |
 
-The limiter misses at sf_27c (see the Limiter section), and that case stays a row of
-`signoff/kanrex_crossings.toml` on the pending list. iq misses there for the same reason: at
-sf_27c the limiter alone draws 38 uA at 1.2 V. main still holds at sf_27c (1.012 V), because the
-limiter's current only loads the output, but its held run near 1.19 V settled only in its third
-continuation, with the limiter's current still falling from 38 to 28 uA. coldstart misses wherever the NMOS are slow (ss_70c, fs_27c, ss_0c with res and cap
-low), as it does at ss_0c, and stays on the pending list as the coldstart row. The resistor and
-capacitor corners move the limiter and the detector little, because neither block has a resistor
-or a capacitor on its threshold path.
+coldstart now holds at all six crossings; with limiter v13 it missed at ss_70c, fs_27c and
+ss_0c_low. The limiter's DC window, its edge and its loop hold everywhere, and limiter_ramp misses
+where it misses at the CI corners.
+
+Two misses are new. At sf_27c the clamp runs put 2.146 V (433 MHz) and 2.129 V (915 MHz) across
+devices of the first-cut bank's VG pump and clamp (xinvp, xhold, xclampshunt, xkeep), while VOUT
+stays at 1.553 V or less. It is the same group of devices that sees 2.048 V after an RF gap at
+ss_0c (`make clamp-modes`). Why sf_27c raises it was not analysed. That bank is to be replaced by the floating-switch bank, whose pump clamp must hold there, and
+the case is on the pending list as `bank_pump_stress`. At ss_70c, 433 MHz, a 25 uA step moved
+VOUT by 22.2 mV, so clamp_step has a value there, 0.280 against 0.236: the loop is less damped in
+the one case where the step is large enough to read it. The other eleven clamp runs gave no value
+(first excursions of 3 to 13 mV, the step leaving the clamp at ff_0c and fs_27c at 433 MHz, or
+VOUT still moving 0.2 to 1 mV at the judge's 0.2 mV tolerance). At ff_0c, 433 MHz, VOUT stays at
+1.370 V, below the limiter's knee, as at ff_70c. Each clamp run took 334 to 539
+core-seconds (ngspice's own figure, seven runs at once).
 
 ## Model
 
@@ -929,8 +965,21 @@ ss_0c, 433 MHz (never settled), and v25 settles at every corner and band, but a 
 XFB at 0.42/8 um) moved VOUT by 1.7 to 5.9 mV, and a 25 uA step on the cell as built by 3.0 to
 9.9 mV, under the 20 mV the judge needs
 (Limiter, v25 in the macro). A step that moves the stiffer loop by 20 mV would need more current
-than the macro's surplus at 0 dBm at tt_27c, 433 MHz, so the next attempt is a step in available
-power, which raises the surplus rather than drawing on it.
+than the macro's surplus at 0 dBm at tt_27c, 433 MHz, so a step in available power was tried
+next, which raises the surplus rather than drawing on it. The clamp run's envelope stepped from
+0 dBm by 3 or 6 dB at the step time (tt_27c, peak and stress taken before the step):
+
+| Band | +3 dB | +6 dB |
+|---|---|---|
+| 433 MHz | VOUT not settled 4 us after the step | VOUT fell from 1.588 to 1.334 V and stayed there |
+| 915 MHz | first excursion -7.7 mV (VOUT fell) | first excursion 38.6 mV, no undershoot: ratio 0 |
+
+More power gave less output at 433 MHz. A rerun with a probe on the limiter showed why: after the
++6 dB step the limiter's current fell from 26.3 to 0.23 uA while VOUT fell to 1.334 V, and the pin
+swing rose from 0.69 to 1.07 V peak, so the core itself delivers less at that swing (the loss that
+the bias network must stop, found at ff_70c at 0 dBm as well). A power step therefore does not
+give the loop a clean current step either, and the deck keeps the load step. clamp_step stays on
+the pending list; its next attempt needs a core that keeps its output current at high swing.
 
 **limiter_ramp (1 uA or less on a 0.1 V/us ramp from 0 to 1.2 V, limiter alone).** The fast
 path's enable must stay low on a slow ramp and rise within about 20 ns on a 10 V/us edge, at every
@@ -942,9 +991,15 @@ corner, from currents of tens of nA. Every enable tried so far trades one agains
 | 1: detector input an hvt PMOS, tap copy at 8/18 of VOUT | 0.17 to 0.52 uA, met at all nine | 2.07 to 2.24 V | the enable comes about 100 ns late on an edge |
 | 2: regenerative enable (strong feedback device) | met at ss_0c only | 1.57 to 1.84 V | bistable in DC, 0.23 to 0.37 uA at 1.3 V |
 | 3: v25 as built (weak feedback, twice the stack current against two reference units) | 0.17 to 0.21 uA at ss_0c and ss_0c_low, 10 to 36 uA elsewhere | 1.69 to 1.97 V | at low VOUT neither the reference copy nor the stack copy carries current, so the enable node floats and drifts low, and en rises before 1.2 V |
+| 4: the enable's comparator resized (XMF as one or two units of XM1, or 0.42/12 um; XPU at a quarter of its gate area) | 19.7 to 20.2 uA at tt_27c, unchanged at every corner | 1.65 to 2.14 V (worse with the longer XMF) | see below |
 
-What the next attempt needs is a pull-up on the enable node that is strong below about 1 V and
-gone near the knee, drawing nothing at 1.3 V. With v25 the slow rise of a cold start still passes
+A probe of attempt 3 on the ramp at tt_27c shows why no sizing of the enable's comparator helps.
+With VOUT at 1.0 V the reference mirror's gate rd sits at 0.944 V on the ramp, against 0.164 V in
+DC: the chain's few nA cannot pull rd down as fast as VOUT lifts it through the mirror's gates, so
+the reference carries almost nothing until about 1.1 V, and any copy of the stack current then
+wins. In DC the enable is low up to the knee (pd 0.997 V and en 1.4 mV at 1.0 V). The next attempt
+needs an enable whose reference follows a 0.1 V/us ramp, or one that does not compare against
+the chain at all, and it must draw nothing at 1.3 V. With v25 the slow rise of a cold start still passes
 (coldstart), because the enable closes near 1.05 V at tt_27c, near 0.65 V at ff_70c and above
 1.2 V at ss_0c, and at the cold start's own pace of 25 to 200 mV/us the fast path then takes 5 to
 40 uA only once VOUT is that high.
@@ -995,6 +1050,21 @@ at ss_0c. `make coldstart-power` on the same commit swept the available power at
 steps: from every node at 0 V the macro reaches 1 V within 10 us from -10.5 dBm at tt_27c, -8.0 dBm
 at ss_0c and -11.5 dBm at ff_70c, against a tuned 1 V sensitivity of -12.72, -11.34 and -12.62 dBm
 available (sens433 in the same CI run), gaps of 2.2, 3.3 and 1.1 dB.
+
+`make coldstart-power` with limiter v25 (cells of commit 66e5440, extracted blocks) gives the
+table below. The tuned sensitivity is the sens433 bench's available power, run by the same target
+at the same corners.
+
+| Corner | Lowest cold-start power | Tuned 1 V sensitivity | Gap |
+|---|---|---|---|
+| tt_27c | -12.5 dBm | -12.72 dBm | 0.22 dB |
+| ss_0c | -10.5 dBm | -11.34 dBm | 0.84 dB |
+| ff_70c | -12.0 dBm | -12.62 dBm | 0.62 dB |
+
+The aim of 1 dB or less is met at all three corners. At ss_0c the macro reached 0.909 V from
+-11 dBm and 0.005 V from -12.5 dBm (every point is in the sweep's output). The sweep ran with
+the 10 x 10 um divider of v25 and was not rerun with 12 x 12 um; the coldstart row of the CI run
+judges the larger divider at -10 dBm.
 
 **model_span (at least 8 dB at tt_27c).** Each attempt is a fit at tt_27c with the rectifier core
 and bias network extracted:
