@@ -63,14 +63,14 @@ the pending list.
 ### Transistors
 
 
-Every figure below comes from the CI run of `make test` on commit d5044cc, on a clean clone with an
+Every figure below comes from the CI run of `make test` on commit 9a35fd9, on a clean clone with an
 empty HOME (`signoff run signoff/kanrex.toml`, verdict SIGNOFF OPEN: every failing row is on the
 pending list). The rectifier core and the bias network are drawn and **extracted** (capacitance
 only), while the bank, the limiter and the detector are schematic with estimated wire loads, so
 signoff's "met on the schematic" covers rows whose core was extracted. Each cell is the worst value
 at that corner, over both bands where a row has them and over all 30 mismatch samples for
 yield433. The table was printed by `python3 doc/results_table.py` from that run's
-`spec/values.csv`. The model rows have no value at ss_0c and ff_70c, and model_span reads 6.93 dB
+`spec/values.csv`. The model rows have no value at ss_0c and ff_70c, and model_span reads 6.82 dB
 at tt_27c, from a model fitted before limiter v25 was built.
 
 | Row | Limit | tt_27c | ss_0c | ff_70c |
@@ -81,38 +81,35 @@ at tt_27c, from a model fitted before limiter v25 was built.
 | sens915 | <= -11 dBm | -16.16 | -16.31 | -15.34 |
 | pce433 | >= 40 % | 37.63 | 37.47 | 32.1 |
 | yield433 | >= 1 V |  | 1.515 |  |
-| clamp | <= 1.95 V | 1.712 | 1.849 | 1.504 |
+| clamp | <= 1.95 V | 1.704 | 1.847 | 1.494 |
 | ilim | <= 0.2 uA | 0.1012 | 0.05618 | 0.1999 |
 | iq | <= 0.5 uA | 0.2335 |  |  |
-| clamp_loop | >= 45 deg | 75.77 | 78.06 | 78.65 |
-| coldstart | >= 1 V | 1.378 | 1.21 | 1.314 |
+| clamp_loop | >= 45 deg | 71.98 | 75.42 | 74.49 |
+| coldstart | >= 1 V | 1.369 | 1.202 | 1.312 |
 | pgood_start | >= 1 | 1 | 1 | 1 |
-| model_span | >= 8 dB | 6.928 |  |  |
+| model_span | >= 8 dB | 6.821 |  |  |
 | model_agree | <= 1 dB |  |  |  |
 | s11 | <= -10 dB (stretch) |  |  |  |
 | pce60 | >= 60 % (stretch) | 37.63 |  |  |
-| stress | <= 1.95 V | 1.8 | 1.849 | 1.651 |
+| stress | <= 1.95 V | 1.8 | 1.847 | 1.651 |
 | clamp_step | <= 0.236 |  |  |  |
 | limiter_low | <= 0.2 uA | 0.1012 | 0.05618 | 0.1999 |
-| limiter_ramp | <= 1 uA | 19.87 | 0.2084 | 15.17 |
-| limiter_edge | <= 1.95 V | 1.823 | 1.908 | 1.73 |
+| limiter_ramp | <= 1 uA | 19.7 | 0.2157 | 15.14 |
+| limiter_edge | <= 1.95 V | 1.787 | 1.872 | 1.692 |
 | pgood_rise | <= 0.95 V | 0.8559 | 0.9323 | 0.743 |
 | pgood_fall | >= 0.6 V | 0.7762 | 0.8516 | 0.674 |
 | pgood_hysteresis | >= 0.05 V | 0.07964 | 0.08072 | 0.06898 |
 | pgood_spread | <= 0.02 V | 0.001646 (30 samples) |  |  |
 | model_vout_error | <= 50 mV |  |  |  |
 
-The s11 stretch row printed no value at tt_27c, 433 MHz (its held run at 0.6 V was still 0.83 uA
-from settled after five continuations); it gates nothing. That CI run took 2924 s (48.7 minutes) on
-this 8-core machine, over the 45-minute aim. The s11 runs are scheduled last and their slowest one
-(ss_0c, 915 MHz, eight runs, 757 s) ended it. A second CI run (commit 9a262de) let the stretch row's
-held runs stop at 2 uA instead of 0.5 uA and moved the 915 MHz clamp step from 8 to 7 us. It passed
-but took 4118 s: at ss_0c, 915 MHz, the first held run stopped while its current still drifted, the
-load line put the free run at 0.32 V, and the free run climbed through its continuations until
-signoff's 30-minute limit ended it (the stretch row then had no value there). Every other row gave the
-same figure as in the first run, except model_span at tt_27c (6.82 against 6.93 dB, a pending row).
-The s11 change is therefore undone, and the 915 MHz clamp step stays at 7 us. CI time is still over
-the aim; s11 (about 2,600 core-seconds) and the model bench (about 3,800) are where it can be cut.
+The s11 stretch row read -6.55 dB (915 MHz) at tt_27c, -4.28 and -4.32 dB at ss_0c, and -7.05 and
+-7.79 dB at ff_70c (433 and 915 MHz); at tt_27c, 433 MHz, its held run at 0.6 V was still 0.83 uA
+from settled after five continuations, so the row has no value there and gates nothing. That CI
+run took 2260 s (37.7 minutes) on this 8-core machine, within the 45-minute aim. The CI run of
+d5044cc had taken 2924 s: the s11 runs are scheduled last, and their slowest one (ss_0c, 915 MHz,
+free runs continued up to 8 us at a time) took 757 s at the end. s11 now reads its figure from held
+runs on the load line (How the benches measure), and its six runs took about 1,500 core-seconds
+against about 2,600. The slowest, again ss_0c at 915 MHz, took 463 s and still ends the run.
 
 Since the CI run of c0467b7 the benches integrate trapezoidally at 30 points a period and not with
 gear, whose numerical damping read the tank's output about 5% low (`doc/design_notes.md`, Benches).
@@ -122,13 +119,18 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
 
 - pce433: 37.7 / 37.7 / 32.2% against 40%, with the first-cut bank. A rebuilt bank met it on the
   schematic (55.9 / 56.9 / 46.4%), but it is not in the macro yet (`doc/design_notes.md`).
-- limiter_ramp: the limiter alone sinks 15 to 36 uA on a 0.1 V/us ramp to 1.2 V at seven of nine
-  corners (0.17 to 0.21 uA at ss_0c and ss_0c_low), because the fast path's enable node floats at
-  low VOUT. The cold start is slower than that ramp and now holds at every corner.
-- limiter_edge at ss_0c_low in `signoff/kanrex_crossings.toml`: 1.969 V against 1.95 V.
+- limiter_ramp: the limiter alone sinks 10 to 36 uA on a 0.1 V/us ramp to 1.2 V at seven of nine
+  corners (0.18 to 0.22 uA at ss_0c and ss_0c_low). On the ramp the reference mirror's gate follows
+  VOUT, so the reference carries almost nothing below about 1.1 V and the fast path's enable closes.
+  The cold start is slower than that ramp and holds at every corner and crossing.
 - clamp_step: with limiter v25 the clamped loop is stiff, and a 25 uA load step moves VOUT by only 3
   to 10 mV, under the 20 mV the step judge needs. A larger step leaves the clamp at tt_27c,
-  433 MHz. At ff_70c, 433 MHz, VOUT sits below the limiter's knee at 0 dBm.
+  433 MHz, and a step up in available power lowers VOUT there, because the core delivers less at
+  the higher swing. At ff_70c, 433 MHz, VOUT sits below the limiter's knee at 0 dBm. At the six
+  crossings the row has one value, 0.280 at ss_70c, 433 MHz.
+- bank_pump_stress: at sf_27c (a crossing, `make crossings`) the first-cut bank's VG pump and clamp
+  devices see 2.146 V in the clamp run, and 2.048 V after an RF gap at ss_0c (`make clamp-modes`),
+  against the 1.95 V stress limit. That bank is to be replaced.
 - the model rows (above) and the model's fault. The model was fitted on limiter v13 and has not
   been refitted on v25.
 - the datasheet, which `make datasheet` writes from a CI run's signoff folder, not yet made from a
@@ -136,17 +138,17 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
 
 **Limiter v25.** The shunt limiter keeps the thick-oxide NMOS reference of v24 through a one-unit
 PMOS mirror a side, and its 1 pF feedforward to the shunt gate is switched in by the stack's own
-current near the knee, so a slowly rising VOUT below the knee sees nothing of it. Measured on the
-limiter alone (`benches/limiter.sp`, schematic) by `signoff sim` at the nine corners, with the cell
-of commit d5044cc (the same figures at tt_27c, ss_0c and ff_70c in its CI run):
+current near the knee, so a slowly rising VOUT below the knee sees nothing of it in DC. Measured on
+the limiter alone (`benches/limiter.sp`, schematic) by `signoff sim` at the nine corners, with the
+cell of commit baaec76 (the tap copy's divider at 12 x 12 um):
 
 | Row | Limit | Worst of nine corners | Where |
 |---|---|---|---|
 | limiter_low (largest DC current, 0 to 1.3 V) | 0.2 uA or less | 0.19987 uA | ff_70c, ff_70c_high |
-| limiter_ramp (0 to 1.2 V at 0.1 V/us) | 1 uA or less | 35.7 uA (met only at ss_0c and ss_0c_low) | ss_70c |
-| limiter_edge (8 kOhm, 20 pF, 1 MOhm, 3.2 V step) | 1.95 V or less | 1.969 V (1.908 V at ss_0c) | ss_0c_low |
+| limiter_ramp (0 to 1.2 V at 0.1 V/us) | 1 uA or less | 35.5 uA (met only at ss_0c and ss_0c_low) | ss_70c |
+| limiter_edge (8 kOhm, 20 pF, 1 MOhm, 3.2 V step) | 1.95 V or less | 1.907 V | ss_0c_low |
 | ilim | 0.2 uA or less | 0.19987 uA | ff_70c, ff_70c_high |
-| clamp_loop | 45 deg or more | 68.1 deg | ff_70c_high |
+| clamp_loop | 45 deg or more | 63.7 deg | ff_70c_high |
 
 The VOUT at which the limiter alone sinks 1 uA is 1.580 / 1.690 / 1.430 V and 0.5 mA is 1.676 /
 1.736 / 1.583 V at tt_27c / ss_0c / ff_70c (`limiter.knee_1u_v` and `knee_500u_v`). The table of
@@ -154,27 +156,26 @@ every corner, the clamp runs and the runs across an RF gap and a BAND change (`m
 VOUT 1.868 V at most, but 2.048 V of device stress in the bank after a 2 us gap at ss_0c) are in
 `doc/design_notes.md` (Limiter, v25).
 
-**Cold start against the tuned sensitivity (433 MHz, available power), with limiter v13.** This
-sweep was not rerun with limiter v25. The lowest available power from which the macro, every node at 0 V, reaches 1 V within 10 us was swept in 0.5 dB steps
-by `make coldstart-power` on commit 0967760 (extracted blocks). The tuned 1 V sensitivity is the
-sens433 bench's available power in the CI run above.
+**Cold start against the tuned sensitivity (433 MHz, available power).** The lowest available
+power from which the macro, every node at 0 V, reaches 1 V within 10 us was swept in 0.5 dB steps
+by `make coldstart-power` with limiter v25 (cells of commit 66e5440, extracted blocks), beside the
+sens433 bench's available power at the same corners:
 
 | Corner | Lowest cold-start power | Tuned 1 V sensitivity | Gap |
 |---|---|---|---|
-| tt_27c | -10.5 dBm | -12.72 dBm | 2.2 dB |
-| ss_0c | -8.0 dBm | -11.34 dBm | 3.3 dB |
-| ff_70c | -11.5 dBm | -12.62 dBm | 1.1 dB |
+| tt_27c | -12.5 dBm | -12.72 dBm | 0.22 dB |
+| ss_0c | -10.5 dBm | -11.34 dBm | 0.84 dB |
+| ff_70c | -12.0 dBm | -12.62 dBm | 0.62 dB |
 
-The aim of 1 dB or less between them is not met at any corner (1.1 dB at ff_70c is the closest): the
-bank retunes late and the core's bias nodes charge slowly from rest (coldstart in
-`doc/design_notes.md`).
+The aim of 1 dB or less between them is met at all three corners (with limiter v13 the gaps were
+2.2, 3.3 and 1.1 dB). The sweep was not rerun with the 12 x 12 um divider.
 
-Crossings: `make crossings` ran main, coldstart, ilim, iq, loop and pgood of the macro and each
-drawn block's own row at the six crossings; the table is in `doc/design_notes.md`. main holds at
-all six (1.012 V at sf_27c the least), and coldstart misses wherever the NMOS are slow. Not run:
-per-block mismatch of the bank and the limiter. With limiter v25 only the limiter's own benches
-(limiter, ilim, loop) were run at the six crossings; `make crossings` was not rerun as a whole, and
-the clamp runs with their step were not made at the crossings.
+Crossings: `make crossings` ran the limiter, ilim, loop, iq, pgood, main, coldstart and clamp
+benches of the macro and each drawn block's own row at the six crossings, with the cells of commit
+baaec76; the table is in `doc/design_notes.md`. main, coldstart, clamp and the limiter's DC window,
+edge and loop hold at all six. limiter_ramp misses as at the CI corners, clamp_step has one value
+(0.280 at ss_70c, 433 MHz), and the stress row misses at sf_27c (2.146 V in the bank's VG pump).
+Not run: per-block mismatch of the bank and the limiter.
 
 Other points a user should know:
 

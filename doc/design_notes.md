@@ -748,6 +748,21 @@ replaced by one free-running run into the load from VOUT at 0.7 V with the bank 
 about 0.1 V in the next 5 us, as the bias nodes do at cold start, so the run was far from its 20 mV
 tolerance after three continuations. The held runs stay.
 
+**The s11 free runs ended CI.** In the CI run of d5044cc (2924 s) the s11 runs started last, and
+the free run at ss_0c, 915 MHz, was continued up to 8 us at a time while the bias nodes crept at
+-15 dBm, so that one run took 757 s at the end. A looser guide tolerance for its held runs (2 uA,
+commit 9a262de) made it worse: the first held run stopped while its current still drifted, the
+load line put the free run at 0.32 V, and it ran into signoff's 30-minute limit. The row now has no
+free run. A held run's current is zero on the load line, so the bench takes a secant over held
+runs and reads the reflection from the held run within 20 mV of the crossing (commit 069be94).
+Held runs are continued 1.5 us at a time. At ss_0c, 433 MHz, the macro gives next to nothing at
+-15 dBm (0.02 uA at 0.08 V), and the line is read at 0.05 V, where the delivered power differs
+from the free run's by 0.002 dB. The six runs then took about 1,500 core-seconds against about
+2,600, the figures matched the free runs' (-4.28 against -4.28 dB at ss_0c, 433 MHz, -7.05 against
+-7.00 dB at ff_70c, 433 MHz), and CI took 2260 s. A free run from the samples' operating point in
+place of yield433's two held runs was also tried (two samples): it needed a continuation and cost
+the same, about 176 core-seconds a sample.
+
 **yield433 repeated its confirming run in most samples.** The first held run of each sample was
 placed at -8.8 dBm available (a ratio guess of -3.2 dB), while the samples end near -9.25 dBm. Near
 the knee the delivered over available ratio moves with the available power as much as with VOUT
@@ -764,7 +779,7 @@ Each block's shortest bench was run at the six crossings of the specification's 
 crossings`, with the rectifier core and the bias network extracted and limiter v25 with its
 12 x 12 um divider: the macro's limiter, ilim, loop, iq, pgood, main, coldstart and clamp benches
 through `sweeps/crossings.toml`, and each drawn block alone through `sweeps/rect_crossings.toml`
-and `sweeps/vbias_crossings.toml`. The cells are those of the commit that adds clamp to the target.
+and `sweeps/vbias_crossings.toml`. The cells are those of commit baaec76.
 
 | Row | Limit | ss_70c | ff_0c | sf_27c | fs_27c | ss_0c, res and cap low | ff_70c, res and cap high |
 |---|---|---|---|---|---|---|---|
