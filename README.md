@@ -117,7 +117,7 @@ That is why main, coldstart and pce433 read higher than before with the same cir
 
 The rows still missed, and the parts not built yet, are in `signoff/pending`:
 
-- pce433: 37.7 / 37.7 / 32.2% against 40%, with the first-cut bank. A rebuilt bank met it on the
+- pce433: 37.6 / 37.5 / 32.1% against 40% (CI run above), with the first-cut bank. A rebuilt bank met it on the
   schematic (55.9 / 56.9 / 46.4%), but it is not in the macro yet (`doc/design_notes.md`).
 - limiter_ramp: the limiter alone sinks 10 to 36 uA on a 0.1 V/us ramp to 1.2 V at seven of nine
   corners (0.18 to 0.22 uA at ss_0c and ss_0c_low). On the ramp the reference mirror's gate follows
@@ -139,8 +139,8 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
 **Limiter v25.** The shunt limiter keeps the thick-oxide NMOS reference of v24 through a one-unit
 PMOS mirror a side, and its 1 pF feedforward to the shunt gate is switched in by the stack's own
 current near the knee, so a slowly rising VOUT below the knee sees nothing of it in DC. Measured on
-the limiter alone (`benches/limiter.sp`, schematic) by `signoff sim` at the nine corners, with the
-cell of commit baaec76 (the tap copy's divider at 12 x 12 um):
+the limiter alone (`benches/limiter.sp`, schematic; clamp_loop from the loop bench) by `signoff sim`
+at the nine corners, with the cell of commit baaec76 (the tap copy's divider at 12 x 12 um):
 
 | Row | Limit | Worst of nine corners | Where |
 |---|---|---|---|
