@@ -46,15 +46,14 @@ def start_nodes(vout, tuned_vg):
     return nodes
 
 
-def settled_run(bench, band, pav_dbm, duration, hold=None, nodes=None, window=None,
-                vout_tolerance=VOUT_TOLERANCE):
+def settled_run(bench, band, pav_dbm, duration, hold=None, nodes=None, window=None):
     """A run, continued from its own end until it is judged settled.
 
     Held runs only guide a search, so they are judged against GUIDE_TOLERANCE. Every
     figure that a row judges comes from a free-running run held to 2 mV at VOUT.
     """
     extra = ({"hold_tolerance": GUIDE_TOLERANCE} if hold is not None
-             else {"vout_tolerance": vout_tolerance})
+             else {"vout_tolerance": VOUT_TOLERANCE})
     result = bench.run(band, pav_dbm, duration, hold=hold, nodes=nodes, window=window, **extra)
     next_duration = NEXT_DURATION + (window or 0)
     if window:
@@ -89,7 +88,7 @@ def held(bench, band, pav_dbm, vout, nodes=None):
     return settled_run(bench, band, pav_dbm, NEXT_DURATION, vout, scale_rails(nodes, vout))
 
 
-def free(bench, band, pav_dbm, vout, nodes, vout_tolerance=VOUT_TOLERANCE):
+def free(bench, band, pav_dbm, vout, nodes):
     """A free-running run into the load.
 
     Near the limiter's knee VOUT moves with the limiter's slow bias nodes, so a point expected
@@ -99,7 +98,7 @@ def free(bench, band, pav_dbm, vout, nodes, vout_tolerance=VOUT_TOLERANCE):
     window = KNEE_WINDOW if vout > KNEE_VOUT else FREE_WINDOW
     duration = max(CONFIRM_DURATION, 2 * window + FREE_WINDOW)
     return settled_run(bench, band, pav_dbm, duration, None, scale_rails(nodes, vout),
-                       window=window, vout_tolerance=vout_tolerance)
+                       window=window)
 
 
 def ratio_at(first, second, vout):
@@ -123,26 +122,28 @@ def load_line(first, second, rload, delivered_w):
     return crossing(points)
 
 
-def operating_point(bench, band, target_pin_dbm=None, pav_dbm=None, vout_guess=1.0, nodes=None,
-                    ratio_guess_db=RATIO_GUESS_DB, vout_tolerance=VOUT_TOLERANCE):
-    """Free-running VOUT into the load at a delivered (or available) power: two held runs, a confirmation."""
-    pav = pav_dbm if pav_dbm is not None else target_pin_dbm - ratio_guess_db
-    first = held(bench, band, pav, vout_guess, nodes=nodes)
-    if pav_dbm is None:
-        pav = target_pin_dbm - first.ratio_db
+def second_hold(first, delivered_w):
+    """VOUT for a search's second held run: where the first run's PCE at delivered_w meets the load."""
     efficiency = first.vout * first.output_current(RLOAD) / first.delivered_w
-    expected = math.sqrt(max(efficiency, 0.01) * rf.watts(pav + first.ratio_db) * RLOAD)
+    expected = math.sqrt(max(efficiency, 0.01) * delivered_w * RLOAD)
     expected = min(expected, BELOW_KNEE)
-    second_vout = expected if abs(expected - first.vout) > 0.02 else first.vout + 0.05
-    second = held(bench, band, pav, second_vout, first.nodes)
+    return expected if abs(expected - first.vout) > 0.02 else first.vout + 0.05
+
+
+def operating_point(bench, band, target_pin_dbm, vout_guess=1.0, nodes=None,
+                    ratio_guess_db=RATIO_GUESS_DB):
+    """Free-running VOUT into the load at a delivered power: two held runs, a confirmation."""
+    first = held(bench, band, target_pin_dbm - ratio_guess_db, vout_guess, nodes=nodes)
+    pav = target_pin_dbm - first.ratio_db
+    second = held(bench, band, pav, second_hold(first, rf.watts(pav + first.ratio_db)),
+                  first.nodes)
     vout = second.vout
     for _ in range(3):
-        if pav_dbm is None:
-            pav = target_pin_dbm - ratio_at(first, second, vout)
+        pav = target_pin_dbm - ratio_at(first, second, vout)
         vout = load_line(first, second, RLOAD, rf.watts(pav + ratio_at(first, second, vout)))
     nearest = min((first, second), key=lambda run: abs(run.vout - vout))
-    confirm = free(bench, band, pav, vout, nearest.nodes, vout_tolerance)
-    if target_pin_dbm is not None and abs(confirm.pin_dbm - target_pin_dbm) > 0.1:
+    confirm = free(bench, band, pav, vout, nearest.nodes)
+    if abs(confirm.pin_dbm - target_pin_dbm) > 0.1:
         offset = target_pin_dbm - confirm.pin_dbm
         pav += offset
         confirm = free(bench, band, pav, (confirm.vout + confirm.remaining) * 10 ** (offset / 20),
@@ -274,10 +275,7 @@ def s11_bench(band):
     """
     bench = Bench(f"s11_{band}")
     first = held(bench, band, S11_PAV_DBM, S11_VOUT_GUESS)
-    efficiency = first.vout * first.output_current(RLOAD) / first.delivered_w
-    expected = min(math.sqrt(max(efficiency, 0.01) * first.delivered_w * RLOAD), BELOW_KNEE)
-    second_vout = expected if abs(expected - first.vout) > 0.02 else first.vout + 0.05
-    second_vout = max(second_vout, VOUT_RANGE[0])
+    second_vout = max(second_hold(first, first.delivered_w), VOUT_RANGE[0])
     runs = [first, held(bench, band, S11_PAV_DBM, second_vout, first.nodes)]
     for _ in range(REFINEMENTS + 1):
         # A macro that gives next to nothing at this power has its load line near 0 V, where
