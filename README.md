@@ -102,14 +102,15 @@ at tt_27c, from a model fitted before limiter v25 was built.
 | pgood_spread | <= 0.02 V | 0.001646 (30 samples) |  |  |
 | model_vout_error | <= 50 mV |  |  |  |
 
-The s11 stretch row read -6.55 dB (915 MHz) at tt_27c, -4.28 and -4.32 dB at ss_0c, and -7.05 and
--7.79 dB at ff_70c (433 and 915 MHz); at tt_27c, 433 MHz, its held run at 0.6 V was still 0.83 uA
-from settled after five continuations, so the row has no value there and gates nothing. That CI
-run took 2260 s (37.7 minutes) on this 8-core machine, within the 45-minute aim. The CI run of
-d5044cc had taken 2924 s: the s11 runs are scheduled last, and their slowest one (ss_0c, 915 MHz,
-free runs continued up to 8 us at a time) took 757 s at the end. s11 now reads its figure from held
-runs on the load line (How the benches measure), and its six runs took about 1,500 core-seconds
-against about 2,600. The slowest, again ss_0c at 915 MHz, took 463 s and still ends the run.
+In the same run the s11 stretch row (extracted core and bias network) read -6.55 dB (915 MHz) at
+tt_27c, -4.28 and -4.32 dB at ss_0c, and -7.05 and -7.79 dB at ff_70c (433 and 915 MHz); at tt_27c,
+433 MHz, its held run at 0.6 V was still 0.83 uA from settled after five continuations, so the row
+has no value there and gates nothing. That CI run took 2260 s (37.7 minutes) on this 8-core machine,
+within the 45-minute aim. The CI run of d5044cc had taken 2924 s: the s11 runs are scheduled last,
+and their slowest one (ss_0c, 915 MHz, free runs continued up to 8 us at a time) took 757 s at the
+end. s11 now reads its figure from held runs on the load line (How the benches measure), and its six
+runs took about 1,500 core-seconds against about 2,600. The slowest, again ss_0c at 915 MHz, took
+463 s and still ends the run.
 
 Since the CI run of c0467b7 the benches integrate trapezoidally at 30 points a period and not with
 gear, whose numerical damping read the tank's output about 5% low (`doc/design_notes.md`, Benches).
@@ -172,10 +173,11 @@ The aim of 1 dB or less between them is met at all three corners (with limiter v
 
 Crossings: `make crossings` ran the limiter, ilim, loop, iq, pgood, main, coldstart and clamp
 benches of the macro and each drawn block's own row at the six crossings, with the cells of commit
-baaec76; the table is in `doc/design_notes.md`. main, coldstart, clamp and the limiter's DC window,
-edge and loop hold at all six. limiter_ramp misses as at the CI corners, clamp_step has one value
-(0.280 at ss_70c, 433 MHz), and the stress row misses at sf_27c (2.146 V in the bank's VG pump).
-Not run: per-block mismatch of the bank and the limiter.
+baaec76 (rectifier core and bias network extracted, the other blocks schematic); the table is in
+`doc/design_notes.md`. main, coldstart, clamp and the limiter's DC window, edge and loop hold at all
+six. limiter_ramp misses as at the CI corners, clamp_step has one value (0.280 at ss_70c, 433 MHz),
+and the stress row misses at sf_27c (2.146 V in the bank's VG pump). Not run: per-block mismatch of
+the bank and the limiter.
 
 Other points a user should know:
 
