@@ -63,7 +63,7 @@ the pending list.
 ### Transistors
 
 
-Every figure below comes from the CI run of `make test` on commit 9a35fd9, on a clean clone with an
+Every figure below comes from the CI run of `make test` on commit fed4cf8, on a clean clone with an
 empty HOME (`signoff run signoff/kanrex.toml`, verdict SIGNOFF OPEN: every failing row is on the
 pending list). The rectifier core and the bias network are drawn and **extracted** (capacitance
 only), while the bank, the limiter and the detector are schematic with estimated wire loads, so
@@ -105,12 +105,12 @@ at tt_27c, from a model fitted before limiter v25 was built.
 In the same run the s11 stretch row (extracted core and bias network) read -6.55 dB (915 MHz) at
 tt_27c, -4.28 and -4.32 dB at ss_0c, and -7.05 and -7.79 dB at ff_70c (433 and 915 MHz); at tt_27c,
 433 MHz, its held run at 0.6 V was still 0.83 uA from settled after five continuations, so the row
-has no value there and gates nothing. That CI run took 2260 s (37.7 minutes) on this 8-core machine,
-within the 45-minute aim. The CI run of d5044cc had taken 2924 s: the s11 runs are scheduled last,
-and their slowest one (ss_0c, 915 MHz, free runs continued up to 8 us at a time) took 757 s at the
-end. s11 now reads its figure from held runs on the load line (How the benches measure), and its six
-runs took about 1,500 core-seconds against about 2,600. The slowest, again ss_0c at 915 MHz, took
-463 s and still ends the run.
+has no value there and gates nothing. That CI run took 2387 s (39.8 minutes) on this 8-core machine,
+within the 45-minute aim (the run of 9a35fd9, with the same figures, took 2260 s). The CI run of
+d5044cc had taken 2924 s: the s11 runs are scheduled last, and their slowest one (ss_0c, 915 MHz,
+free runs continued up to 8 us at a time) took 757 s at the end. s11 now reads its figure from held
+runs on the load line (How the benches measure), and in the run of 9a35fd9 its six runs took about
+1,500 core-seconds against about 2,600. The slowest, again ss_0c at 915 MHz, took 463 s and still ends the run.
 
 Since the CI run of c0467b7 the benches integrate trapezoidally at 30 points a period and not with
 gear, whose numerical damping read the tank's output about 5% low (`doc/design_notes.md`, Benches).
@@ -208,17 +208,16 @@ operating point quickly, then confirm it in a free-running run into the load, an
 voltage from one run to the next. A run counts only once it is settled: the drift of two consecutive
 windows projects the error still to come, which must stay under 2 mV at VOUT. The s11 stretch row
 has no free run: it reads the reflection from the held run that lies within 20 mV of the load line,
-where the holding current crosses zero (at 0.05 V where the line lies lower). Held runs are held
-to 0.5 uA of output current. Their source drives VOUT through 10 Ohm, and each run reports the
-VOUT it measured. A run that is not settled is
-continued from its own end, and each free-running continuation is twice as long as the one before
-(up to 8 us), because a continuation restarts the RF from rest. Every RF run integrates
-trapezoidally at 30 points a period (coldstart 25) with the KLU solver. Sensitivity is bracketed on
-held runs and refined by regula falsi, then confirmed free-running to within 0.5 dB. PCE is taken
-from free runs into 100 kOhm at -14 and -15 dBm delivered, then at -16 dBm if it still rose at -15
-dBm or at -13 dBm if it did not, and the best point is the row's figure. The 433 MHz searches start
-with VG at 1.4 V and every other bank node at 0 V, as in a macro that is already running. The 915
-MHz searches start with every bank node at 0 V.
+where the holding current crosses zero (at 0.05 V where the line lies lower). Held runs are held to
+0.5 uA of output current. Their source drives VOUT through 10 Ohm, and each run reports the VOUT it
+measured. A run that is not settled is continued from its own end, and each free-running
+continuation is twice as long as the one before (up to 8 us), because a continuation restarts the RF
+from rest. Every RF run integrates trapezoidally at 30 points a period (coldstart 25) with the KLU
+solver. Sensitivity is bracketed on held runs and refined by regula falsi, then confirmed
+free-running to within 0.5 dB. PCE is taken from free runs into 100 kOhm at -14 and -15 dBm
+delivered, then at -16 dBm if it still rose at -15 dBm or at -13 dBm if it did not, and the best
+point is the row's figure. The 433 MHz searches start with VG at 1.4 V and every other bank node at
+0 V, as in a macro that is already running. The 915 MHz searches start with every bank node at 0 V.
 
 ## Use
 
