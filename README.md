@@ -110,7 +110,8 @@ within the 45-minute aim (the run of 9a35fd9, with the same figures, took 2260 s
 d5044cc had taken 2924 s: the s11 runs are scheduled last, and their slowest one (ss_0c, 915 MHz,
 free runs continued up to 8 us at a time) took 757 s at the end. s11 now reads its figure from held
 runs on the load line (How the benches measure), and in the run of 9a35fd9 its six runs took about
-1,500 core-seconds against about 2,600. The slowest, again ss_0c at 915 MHz, took 463 s and still ends the run.
+1,500 core-seconds against about 2,600. The slowest, again ss_0c at 915 MHz, took 463 s and still
+ends the run.
 
 Since the CI run of c0467b7 the benches integrate trapezoidally at 30 points a period and not with
 gear, whose numerical damping read the tank's output about 5% low (`doc/design_notes.md`, Benches).
