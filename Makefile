@@ -4,7 +4,7 @@ CORNER := tt_27c
 PYTHON := python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
-BENCHES := ilim iq loop pgood model main sens433 sens915 pce433 yield433 clamp coldstart s11
+BENCHES := ilim iq loop pgood model main sens433 sens915 pce433 yield433 pinload clamp coldstart s11
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/kanrex_*.tcl)
 CONFIGS := $(filter-out signoff/kanrex.limits.toml,$(wildcard signoff/kanrex*.toml))
@@ -19,7 +19,7 @@ all: table
 # every bench at one corner, one signoff run a bench, as many at once as there are cores; each
 # bench's rows are printed as it ends, a missed row is printed, a failed simulation stops make
 TYPICAL := build/typical
-BAND_BENCHES := clamp coldstart s11
+BAND_BENCHES := pinload clamp coldstart s11
 
 table: layout $(OSDI)
 	rm -rf $(TYPICAL)

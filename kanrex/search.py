@@ -225,15 +225,16 @@ def sens_bench(band):
 
 PCE_START_DBM = -14.0
 PCE_STEP_DB = 1.0
+PCE_POINTS = 6
 
 
 def pce_bench():
-    """Three free-running points into the load around the peak, and a parabola through them.
+    """Free-running points into the load, stepped until PCE falls on both sides of the best.
 
-    The first two points sit at PCE_START_DBM and one step below. The third goes one more step
-    down if PCE still rose there, otherwise one step above the first, so the grid brackets a
-    peak on either side of the first point. A point above the first one sits near the limiter's
-    knee and gets the longer settling windows of free().
+    The first two points sit at PCE_START_DBM and one step below. Each further point goes one
+    step beyond the grid's edge on the side of the best point, until that point has a lower
+    neighbour on both sides. A point above the first one sits near the limiter's knee and gets
+    the longer settling windows of free().
     """
     bench = Bench("pce433")
     points = []
@@ -245,17 +246,26 @@ def pce_bench():
         efficiency = 100 * rf.pce(vout, RLOAD, rf.watts(target))
         bench.note(f"  {target:.1f} dBm delivered: {vout:.4f} V, PCE {efficiency:.2f} %")
         points.append((target, efficiency))
+        points.sort()
         carried["nodes"] = confirm.nodes
         carried["ratio"] = confirm.ratio_db
-        return efficiency
 
-    start = measure(PCE_START_DBM)
-    below = measure(PCE_START_DBM - PCE_STEP_DB)
-    measure(PCE_START_DBM - 2 * PCE_STEP_DB if below > start else PCE_START_DBM + PCE_STEP_DB)
-    pin, fitted = parabola_peak(points)
-    best = max(points, key=lambda point: point[1])
-    figure("peak_pct", best[1])
-    figure("peak_pin_dbm", best[0])
+    measure(PCE_START_DBM)
+    measure(PCE_START_DBM - PCE_STEP_DB)
+    while True:
+        best = max(range(len(points)), key=lambda index: points[index][1])
+        if 0 < best < len(points) - 1:
+            break
+        if len(points) == PCE_POINTS:
+            raise RunError(f"PCE still rises at the grid's edge after {PCE_POINTS} points: "
+                           + ", ".join(f"{pin:.1f} dBm {pce:.2f}%" for pin, pce in points))
+        edge = points[best][0]
+        measure(edge - PCE_STEP_DB if best == 0 else edge + PCE_STEP_DB)
+    pin, fitted = parabola_peak(points[best - 1:best + 2])
+    figure("peak_pct", points[best][1])
+    figure("peak_pin_dbm", points[best][0])
+    figure("below_pct", points[best - 1][1])
+    figure("above_pct", points[best + 1][1])
     figure("fit_pct", fitted)
     figure("fit_pin_dbm", pin)
 
