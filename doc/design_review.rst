@@ -7,7 +7,7 @@ bench or run that covers it. A second reading of the plan added the cold-start c
 review of the first whole circuit added R3-1 to R3-8, and the runs of the macro with its drawn
 blocks extracted added R4-1 to R4-4. A review of the drawn core and of the plan for the model and the
 datasheet added R5-1 to R5-9, and a review of the limiter and cold-start runs of the model landing
-added R6-1 to R6-5.
+added R6-1 to R6-6.
 
 .. list-table::
    :header-rows: 1
@@ -215,14 +215,18 @@ added R6-1 to R6-5.
      - Serious
      - Open. A pin budget (rectifier 80, bias network 120, switch 200, pump 60, wiring 40 fF) is
        set, and the bias network's pin load is to come down before the floating-switch bank goes in.
-     - Not built yet: the pin-load bench that prints each block's capacitance and conductance a pin
+     - ``pinload`` at both bands and every corner (each block's capacitance, conductance and power
+       share a pin, VOUT held at 1 V), with rows ``bank_share433``, ``bank_share915`` and
+       ``pin_loss``, all pending: the drawn bias network loads 263 fF a pin, and a redraw with
+       60 fF couplings still 225 fF (``doc/design_notes.md``)
    * - R5-2
      - A pump throttle that shorts its couplings onto the pins adds about 136 fF a pin to the 915 MHz
        state.
      - Serious
      - Open with R5-1. The pump gets its own 60 fF line and is throttled without leaving couplings on
        the pins.
-     - Not built yet: the pin-load bench, ``sens915``, ``coldstart`` at 915 MHz
+     - ``pinload`` (``bank_share915``, pending), ``sens915``, ``coldstart`` at 915 MHz; the
+       floating-switch bank is not in the macro yet
    * - R5-3
      - The clamp run at ss_0c, 433 MHz, rings with a period near 1.4 us and a peak ratio near 1/5.5
        (damping about 0.27), while ``clamp_loop`` prints 97 deg.
@@ -266,8 +270,10 @@ added R6-1 to R6-5.
      - pce433 at tt_27c gave 33.87, 36.86 and 37.71% at -15, -14 and -13 dBm, so its best point sat at
        the edge of the grid.
      - Minor
-     - Open. Points are to be added until PCE falls on both sides.
-     - Not built yet: ``pce433`` printing its bracketing points
+     - Points are added one step beyond the grid's edge until the best point has a lower
+       neighbour on both sides (six points at most, else the bench fails).
+     - ``pce433`` prints ``below_pct`` and ``above_pct``; at tt_27c it gave 36.79, 37.63 and
+       35.69% at -14, -13 and -12 dBm
    * - R5-9
      - CI took 2215 to 2846 s before the model bench, which adds up to 1,200 core-seconds a corner and
        its fault's rerun.
@@ -323,3 +329,12 @@ added R6-1 to R6-5.
      - The stack stays at two diodes against a thick-oxide NMOS reference, swept at the nine
        corners before any clamp run.
      - ``ilim`` and ``limiter_low`` in ``signoff/kanrex.toml`` and ``signoff/kanrex_crossings.toml``
+   * - R6-6
+     - At ff_70c, 433 MHz, 0 dBm available, the clamp run settles at 1.286 V into 1 MOhm with the
+       limiter drawing 0.04 uA: the rectifier and bias network take 473 uW and almost none of it
+       reaches VOUT, because the core's devices conduct in their reverse half-cycle.
+     - Serious
+     - Open. The bias network is to hold the core's devices off at that swing. A redraw with wider
+       gate-driven NMOS bleeds raised the core's efficiency at 0 dBm (VOUT held at 1.3 V) from -0.1
+       to 24.2% at ff_70c, and is not in the macro yet.
+     - ``pinload`` at 433 MHz (``clamp_core_pct``, printed, no row), ``clamp`` at ff_70c

@@ -216,9 +216,15 @@ continuation is twice as long as the one before (up to 8 us), because a continua
 from rest. Every RF run integrates trapezoidally at 30 points a period (coldstart 25) with the KLU
 solver. Sensitivity is bracketed on held runs and refined by regula falsi, then confirmed
 free-running to within 0.5 dB. PCE is taken from free runs into 100 kOhm at -14 and -15 dBm
-delivered, then at -16 dBm if it still rose at -15 dBm or at -13 dBm if it did not, and the best
-point is the row's figure. The 433 MHz searches start with VG at 1.4 V and every other bank node at
+delivered, then one more 1 dB step beyond the grid's edge at a time until the best point has a lower
+point on both sides (six points at most), and the best point is the row's figure. The 433 MHz searches start with VG at 1.4 V and every other bank node at
 0 V, as in a macro that is already running. The 915 MHz searches start with every bank node at 0 V.
+
+The pinload bench puts a 0 V probe in series with the RF pins of the rectifier, the bias network
+and the bank, holds VOUT at 1 V and steps the available power until 10 uA (within 10%) leaves the
+macro. From the fundamentals of each block's pin currents it prints the block's share of the
+delivered power and its effective capacitance and conductance a pin, and the loss from available to
+delivered power. At 433 MHz it adds a held run at 0 dBm available with VOUT at 1.3 V.
 
 ## Use
 

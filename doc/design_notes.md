@@ -464,6 +464,64 @@ gave 42.3% with gear at 25 points, 49.7% with gear at 80 points and 49.4% with t
 integration at 25 points. So coldstart (25 points) reads low, clamp (30 points) reads its peak and
 stress slightly low, and the search benches (40 points) read PCE about 1.7 points low.
 
+### The RF pin budget, measured
+
+The pinload bench drives the macro as sens433 and sens915 do, with a 0 V probe in series with
+each block's two RF pins, and holds VOUT at 1 V while it steps the available power until 10 uA
+(within 10%) leaves the macro. From the fundamentals of each block's pin currents it prints the
+block's share of the delivered power, its effective capacitance and conductance a pin, and the
+core's efficiency (DC output over what the rectifier and bias network take). At 433 MHz it adds a
+held run at 0 dBm available with VOUT at 1.3 V (figures prefixed `clamp_`). With the first-cut
+bank, the extracted rectifier and the extracted bias network (scratch runs of `signoff sim
+signoff/kanrex.toml pinload` on commit 4f3a055, one a corner and band):
+
+| Corner, band | Loss | Rectifier | Bias network | Bank | Core to VOUT | 0 dBm, core to VOUT |
+|---|---|---|---|---|---|---|
+| tt_27c, 433 MHz | 2.45 dB | 52.8%, 84.8 fF | 0.5%, 263 fF | 46.7%, 2062 fF | 61.9% | 20.3% |
+| ss_0c, 433 MHz | 3.46 dB | 53.9%, 84.6 fF | -0.2%, 264 fF | 46.3%, 2305 fF | 59.9% | 39.4% |
+| ff_70c, 433 MHz | 2.12 dB | 51.9%, 91.7 fF | 3.1%, 267 fF | 45.0%, 1847 fF | 57.3% | -0.1% |
+| tt_27c, 915 MHz | 2.74 dB | 66.3%, 80.9 fF | 0.5%, 263 fF | 33.1%, 238 fF | 61.9% | |
+| ss_0c, 915 MHz | 3.66 dB | 72.5%, 81.1 fF | -0.3%, 264 fF | 27.8%, 257 fF | 59.7% | |
+| ff_70c, 915 MHz | 2.19 dB | 55.8%, 82.2 fF | 3.4%, 267 fF | 40.9%, 223 fF | 57.7% | |
+
+The bias network's share is within about 0.3 points of zero where it reads negative, which is
+the resolution of the probe at that power. At ff_70c and 0 dBm the core delivers nothing at 1.3 V
+(the holding source carries the output), which is the reverse conduction of R6-6. The bank shares
+and the loss are rows (bank_share433, bank_share915, pin_loss) and are pending with these figures.
+
+**A bias network with 60 fF couplings still loads each pin with 225 fF.** All twelve gate
+couplings were cut to 5.5 x 5.5 um (60 fF), the PMOS gate diodes shortened to L = 1 um and the
+gate-driven NMOS bleeds made wider and shorter, and the block was drawn again (DRC, LVS and
+vbias_offset passed). The pin load fell only from 263 to 225-227 fF a pin (pinload at tt_27c,
+ss_0c and ff_70c, both bands). At 0 dBm the core's efficiency with VOUT held at 1.3 V rose from
+-0.1 to 24.2% at ff_70c, from 20.3 to 37.4% at tt_27c and from 39.4 to 45.1% at ss_0c, with the
+bias network's share at ff_70c down from 26.5 to 16.5%. At the 1 V point it stayed at 57 to 60%,
+slightly below the first figures. main gave 1.344 V at tt_27c and 1.274 V at ff_70c, pce433 32.4%
+at ff_70c (32.1% before), and coldstart at ss_0c, 433 MHz, 1.185 V. So the couplings are not where
+most of the load sits. The drawn RF bus along the column and the reference pumps' twelve
+couplings are what is left to cut. This redraw is not in the macro yet.
+
+**The floating-switch bank with a drain-fed start pump shares 20 to 22% at 433 MHz, but detunes
+both states with the drawn bias network.** A bank with one floating lvt switch, a pump fed from
+the drain nodes that goes quiet once the switch is on and is opened at 915 MHz, was measured in
+the whole macro (extracted core and bias network unless said otherwise). The first row comes from
+an earlier version of its trim and pump than the others:
+
+| Run | Figure |
+|---|---|
+| pinload, tt_27c, 433 MHz | bank 21.9% (2256 fF a pin), loss 4.19 dB |
+| pinload, ss_0c, 433 MHz | bank 20.1% (2500 fF a pin), loss 6.55 dB |
+| pinload, tt_27c, 915 MHz, schematic core and bias network | bank 10.03% (322 fF a pin), loss 2.72 dB |
+| pce433, tt_27c | 55.4% at -15 dBm delivered |
+| coldstart, tt_27c / ss_0c, 915 MHz | 1.051 V / 0.163 V |
+| clamp, tt_27c / ss_0c | stress 1.768 / 1.831 V (433 MHz), 1.939 / 1.840 V (915 MHz) |
+| sens915, tt_27c | not finished within signoff's 30 minutes |
+
+Its share meets the 433 MHz row, and pce433 at tt_27c clears 40% by far, but the bank's 433 MHz
+state carries 0.2 pF a pin more than the first cut, so with the drawn bias network's 263 fF the
+match loses 4 to 6.5 dB, and cold start at ss_0c, 915 MHz, which starts from -10 dBm available,
+fails. Its trim needs the redrawn bias network's load first. This bank is not in the macro.
+
 ## Power-good detector
 
 **The thresholds sat above the plan.** The first detector rose at 1.15 V and fell at 0.99 V at
@@ -1027,6 +1085,7 @@ by the pce433 bench:
 | 1 | rebuilt bias network (references on the source rails) | 30.3% at -12.1 dBm delivered |
 | 2 | gate-driven reference bleeds for high swing | 35.7% at -12 dBm (34.1% at -14 dBm) |
 | 3 | rebuilt bank (floating switch, drain lift, throttled pump), schematic core and bias network | 55.9% at -14 dBm (56.9% at ss_0c, 46.4% at ff_70c) |
+| 4 | floating switch with a drain-fed start pump, extracted core and bias network (Bank and VG pump) | 55.4% at -15 dBm; its match loses 4.2 dB at 433 MHz, so it is not in the macro |
 
 A probed run before attempt 2 (tt_27c, -13 dBm available, VOUT held at 1 V) put 13.6 uW of 28.9 uW
 into the bank and 15.4 uW into the rectifier, which turned it into 10.5 uW. The bank was sized
