@@ -520,7 +520,11 @@ an earlier version of its trim and pump than the others:
 Its share meets the 433 MHz row, and pce433 at tt_27c clears 40% by far, but the bank's 433 MHz
 state carries 0.2 pF a pin more than the first cut, so with the drawn bias network's 263 fF the
 match loses 4 to 6.5 dB, and cold start at ss_0c, 915 MHz, which starts from -10 dBm available,
-fails. Its trim needs the redrawn bias network's load first. This bank is not in the macro.
+fails (1.50 V in a scratch copy with the trim removed, that is tuned for today's bias network).
+Its trim needs the redrawn bias network's load first. sens915 did not settle either: in its free
+run VG crept from 1.14 to 1.29 V over five continuations and the drain lift followed it (0.96 to
+1.10 V), so VG needs a defined bleed, or a lift whose level does not follow VG. The lift also sets
+the 1.939 V of stress at tt_27c, 915 MHz. This bank is not in the macro.
 
 ## Power-good detector
 
