@@ -513,6 +513,7 @@ an earlier version of its trim and pump than the others:
 | pinload, ss_0c, 433 MHz | bank 20.1% (2500 fF a pin), loss 6.55 dB |
 | pinload, tt_27c, 915 MHz, schematic core and bias network | bank 10.03% (322 fF a pin), loss 2.72 dB |
 | pce433, tt_27c | 55.4% at -15 dBm delivered |
+| coldstart, ss_0c, 433 MHz | 1.087 V (switch gate past 0.5 V 2.0 us after the RF starts) |
 | coldstart, tt_27c / ss_0c, 915 MHz | 1.051 V / 0.163 V |
 | clamp, tt_27c / ss_0c | stress 1.768 / 1.831 V (433 MHz), 1.939 / 1.840 V (915 MHz) |
 | sens915, tt_27c | not finished within signoff's 30 minutes |
