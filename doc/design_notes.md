@@ -499,7 +499,28 @@ bias network's share at ff_70c down from 26.5 to 16.5%. At the 1 V point it stay
 slightly below the first figures. main gave 1.344 V at tt_27c and 1.274 V at ff_70c, pce433 32.4%
 at ff_70c (32.1% before), and coldstart at ss_0c, 433 MHz, 1.185 V. So the couplings are not where
 most of the load sits. The drawn RF bus along the column and the reference pumps' twelve
-couplings are what is left to cut. This redraw is not in the macro yet.
+couplings are what is left to cut. In the clamp run at ff_70c, 433 MHz, VOUT rose from 1.286 to
+1.509 V (stress 1.653 V), still under the limiter's knee. This redraw is not in the macro yet.
+
+A 0 V probe in series with each coupling of the drawn block (tt_27c, 433 MHz, drive of the 1 V
+point) shows where its 263 fF a pin sits:
+
+| Part, a pin | Extracted | Schematic |
+|---|---|---|
+| six gate couplings (about 20.7 fF each) | 124 fF | 90 fF |
+| six reference pump couplings (about 11.6 fF each) | 70 fF | 24 fF |
+| wiring on the pins (45 fF of it to substrate) | 70 fF | 0 |
+| total | 264 fF | 115 fF |
+
+Each coupling loads the pin by about the capacitance of the node it drives, not by its own size,
+and the drawn wiring adds about 10 fF to every gate and pump node. The 45 fF to substrate is the
+270 um RF bus (about 22 fF), the MIM bottom plates on the RF side (about 20 fF) and the pump straps.
+Smaller couplings do not help much: with 20 fF couplings and 0.42 um switches each pump node swung
+about 0.2 V, too little to turn the lvt switches on, so the NMOS reference sat 0.08 V above its
+rail and the core gave 49% at tt_27c. From 20 through 60 to 90 fF the efficiency at the 1 V point
+rises and the efficiency at 0 dBm, ff_70c, falls. What is left to cut is the wiring on the pins
+(a shorter RF bus, MIM top plates on the RF side) and two pump couplings a pin, by one pump shared
+between the NMOS reference of one stage and the PMOS reference of the stage below.
 
 **The floating-switch bank with a drain-fed start pump shares 20 to 22% at 433 MHz, but detunes
 both states with the drawn bias network.** A bank with one floating lvt switch, a pump fed from
