@@ -63,7 +63,7 @@ the pending list.
 ### Transistors
 
 
-Every figure below comes from the CI run of `make test` on commit fed4cf8, on a clean clone with an
+Every figure below comes from the CI run of `make test` on commit bb0e65e, on a clean clone with an
 empty HOME (`signoff run signoff/kanrex.toml`, verdict SIGNOFF OPEN: every failing row is on the
 pending list). The rectifier core and the bias network are drawn and **extracted** (capacitance
 only), while the bank, the limiter and the detector are schematic with estimated wire loads, so
@@ -79,7 +79,7 @@ at tt_27c, from a model fitted before limiter v25 was built.
 | main | >= 1 V | 1.373 | 1.372 | 1.249 |
 | sens433 | <= -13 dBm | -15.17 | -14.9 | -14.84 |
 | sens915 | <= -11 dBm | -16.16 | -16.31 | -15.34 |
-| pce433 | >= 40 % | 37.63 | 37.47 | 32.1 |
+| pce433 | >= 40 % | 37.63 | 38.08 | 32.1 |
 | yield433 | >= 1 V |  | 1.515 |  |
 | clamp | <= 1.95 V | 1.704 | 1.847 | 1.494 |
 | ilim | <= 0.2 uA | 0.1012 | 0.05618 | 0.1999 |
@@ -100,18 +100,25 @@ at tt_27c, from a model fitted before limiter v25 was built.
 | pgood_fall | >= 0.6 V | 0.7762 | 0.8516 | 0.674 |
 | pgood_hysteresis | >= 0.05 V | 0.07964 | 0.08072 | 0.06898 |
 | pgood_spread | <= 0.02 V | 0.001646 (30 samples) |  |  |
+| bank_share433 | <= 25 % | 46.72 | 46.35 | 44.96 |
+| bank_share915 | <= 10 % | 33.15 | 27.82 | 40.89 |
+| pin_loss | <= 2.5 dB | 2.736 | 3.66 | 2.188 |
 | model_vout_error | <= 50 mV |  |  |  |
 
 In the same run the s11 stretch row (extracted core and bias network) read -6.55 dB (915 MHz) at
 tt_27c, -4.28 and -4.32 dB at ss_0c, and -7.05 and -7.79 dB at ff_70c (433 and 915 MHz); at tt_27c,
 433 MHz, its held run at 0.6 V was still 0.83 uA from settled after five continuations, so the row
-has no value there and gates nothing. That CI run took 2387 s (39.8 minutes) on this 8-core machine,
-within the 45-minute aim (the run of 9a35fd9, with the same figures, took 2260 s). The CI run of
-d5044cc had taken 2924 s: the s11 runs are scheduled last, and their slowest one (ss_0c, 915 MHz,
-free runs continued up to 8 us at a time) took 757 s at the end. s11 now reads its figure from held
-runs on the load line (How the benches measure), and in the run of 9a35fd9 its six runs took about
-1,500 core-seconds against about 2,600. The slowest, again ss_0c at 915 MHz, took 463 s and still
-ends the run.
+has no value there and gates nothing. That CI run took 2256 s (37.6 minutes) on this 8-core machine,
+within the 45-minute aim. It is the first with the pinload bench (about 1,150 core-seconds for its
+six runs) and with the pce433 grid that steps until it brackets its peak (about 1,800
+core-seconds, against about 1,440 before). The run of fed4cf8, without either, had taken 2387 s,
+and the run of 9a35fd9, with the same benches as fed4cf8, 2260 s, so the wall time moves by a few
+minutes from run to run. s11 reads its figure
+from held runs on the load line (How the benches measure).
+
+The pinload rows come from held runs at 1 V with the first-cut bank: the bank takes 45 to 47% of
+the delivered power at 433 MHz and 28 to 41% at 915 MHz, and each pin carries 263 to 267 fF of the
+drawn bias network against its 120 fF budget (`doc/design_notes.md`, Bank and VG pump).
 
 Since the CI run of c0467b7 the benches integrate trapezoidally at 30 points a period and not with
 gear, whose numerical damping read the tank's output about 5% low (`doc/design_notes.md`, Benches).
@@ -119,8 +126,12 @@ That is why main, coldstart and pce433 read higher than before with the same cir
 
 The rows still missed, and the parts not built yet, are in `signoff/pending`:
 
-- pce433: 37.6 / 37.5 / 32.1% against 40% (CI run above), with the first-cut bank. A rebuilt bank met it on the
-  schematic (55.9 / 56.9 / 46.4%), but it is not in the macro yet (`doc/design_notes.md`).
+- pce433: 37.6 / 38.1 / 32.1% against 40% (CI run above), with the first-cut bank. A floating-switch
+  bank gave 55.4% at tt_27c in the macro, but with the drawn bias network its match loses 4.2 to
+  6.6 dB, so it is not in the macro yet (`doc/design_notes.md`).
+- bank_share433, bank_share915 and pin_loss: the first-cut bank takes 45 to 47% (433 MHz) and 28 to
+  41% (915 MHz) of the delivered power against 25 and 10%, and the match loses up to 3.66 dB
+  (ss_0c, 915 MHz) against 2.5 dB, with the drawn bias network's 263 fF a pin against 120 fF.
 - limiter_ramp: the limiter alone sinks 10 to 36 uA on a 0.1 V/us ramp to 1.2 V at seven of nine
   corners (0.18 to 0.22 uA at ss_0c and ss_0c_low). On the ramp the reference mirror's gate follows
   VOUT, so the reference carries almost nothing below about 1.1 V and the fast path's enable closes.
