@@ -860,9 +860,9 @@ instead of four (about 330 instead of 500 core-seconds with four runs at once).
 **pce433 stopped at the edge of its grid.** Its three points could leave the best one at the
 grid's edge (33.87, 36.86 and 37.71% at -15, -14 and -13 dBm at tt_27c in an earlier run). The
 grid now steps 1 dB beyond the edge on the side of the best point until that point has a lower
-neighbour on both sides. In the CI run of bb0e65e it took four points at tt_27c and ss_0c and three
+neighbour on both sides. In the CI run of bb0e65e it took four points at tt_27c, five at ss_0c and three
 at ff_70c, and at ss_0c it found 38.08% at -12 dBm, where the three-point grid had stopped at
-37.47% (-13 dBm). The fourth point costs about 350 core-seconds in all.
+37.47% (-13 dBm). The added points cost about 350 core-seconds in all.
 
 ## Corner crossings
 
