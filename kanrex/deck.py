@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -263,3 +264,12 @@ def figure(name, value):
     if not np.isfinite(value):
         raise RunError(f"figure {name} is not finite")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def run_command(main):
+    """A command bench's entry: a failed run or measurement exits 1 with its reason."""
+    try:
+        main(sys.argv[1:])
+    except (RunError, rf.MeasureError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -7,9 +7,8 @@ A command bench for the datasheet sweeps, outside CI. It writes match.csv in SIG
 
 import csv
 import os
-import sys
 
-from .deck import BANDS, Bench, RunError, environment, figure
+from .deck import BANDS, Bench, RunError, environment, figure, run_command
 from .measure import rf
 from .search import held
 
@@ -89,8 +88,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (RunError, rf.MeasureError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

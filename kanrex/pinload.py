@@ -6,11 +6,10 @@ python3 -m kanrex.pinload [BAND, else SIGNOFF_BAND]
 import math
 import os
 import re
-import sys
 
 import numpy as np
 
-from .deck import BANDS, MEASURED_PERIODS, ROOT, Bench, RunError, figure
+from .deck import BANDS, MEASURED_PERIODS, ROOT, Bench, RunError, figure, run_command
 from .measure import rf
 from .measure.raw import read_raw
 from .search import RLOAD, held
@@ -147,7 +146,10 @@ def report(bench, result, prefix=""):
 
 
 def main(arguments):
-    band = int(float(os.environ.get("SIGNOFF_BAND", arguments[0] if arguments else "x")))
+    try:
+        band = int(float(os.environ.get("SIGNOFF_BAND", arguments[0] if arguments else "")))
+    except ValueError:
+        raise SystemExit(__doc__) from None
     if band not in BANDS:
         raise SystemExit(__doc__)
     bench = PinBench(f"pinload{band}")
@@ -159,8 +161,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (RunError, rf.MeasureError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

@@ -5,9 +5,8 @@ python3 -m kanrex.search main | sens BAND | pce | yield | s11 [BAND, else SIGNOF
 
 import math
 import os
-import sys
 
-from .deck import BANDS, VOUT_TOLERANCE, Bench, RunError, figure, scale_rails
+from .deck import BANDS, VOUT_TOLERANCE, Bench, RunError, figure, run_command, scale_rails
 from .measure import rf
 from .measure.search import crossing, parabola_peak
 
@@ -322,8 +321,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (RunError, rf.MeasureError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)
