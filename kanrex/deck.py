@@ -266,6 +266,17 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def signoff_band(argument, usage):
+    """The band that signoff sets for this run, else the one given on the command line."""
+    try:
+        band = int(float(os.environ.get("SIGNOFF_BAND", argument or "")))
+    except ValueError:
+        raise SystemExit(usage) from None
+    if band not in BANDS:
+        raise SystemExit(f"band {band} is not 0 or 1")
+    return band
+
+
 def run_command(main):
     """A command bench's entry: a failed run or measurement exits 1 with its reason."""
     try:

@@ -8,7 +8,7 @@ A command bench for the datasheet sweeps, outside CI. It writes match.csv in SIG
 import csv
 import os
 
-from .deck import BANDS, Bench, RunError, environment, figure, run_command
+from .deck import BANDS, Bench, RunError, environment, figure, run_command, signoff_band
 from .measure import rf
 from .search import held
 
@@ -67,13 +67,7 @@ def write(path, points):
 
 
 def main(arguments):
-    band_text = os.environ.get("SIGNOFF_BAND", arguments[0] if arguments else "")
-    try:
-        band = int(float(band_text))
-    except ValueError:
-        raise SystemExit(__doc__) from None
-    if band not in BANDS:
-        raise SystemExit(f"band {band} is not 0 or 1")
+    band = signoff_band(arguments[0] if arguments else None, __doc__)
     pav_dbm = float(os.environ.get("SIGNOFF_PAV_DBM", PAV_DBM))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if not corner:

@@ -4,12 +4,11 @@ python3 -m kanrex.pinload [BAND, else SIGNOFF_BAND]
 """
 
 import math
-import os
 import re
 
 import numpy as np
 
-from .deck import BANDS, MEASURED_PERIODS, ROOT, Bench, RunError, figure, run_command
+from .deck import MEASURED_PERIODS, ROOT, Bench, RunError, figure, run_command, signoff_band
 from .measure import rf
 from .measure.raw import read_raw
 from .search import RLOAD, held
@@ -146,12 +145,7 @@ def report(bench, result, prefix=""):
 
 
 def main(arguments):
-    try:
-        band = int(float(os.environ.get("SIGNOFF_BAND", arguments[0] if arguments else "")))
-    except ValueError:
-        raise SystemExit(__doc__) from None
-    if band not in BANDS:
-        raise SystemExit(__doc__)
+    band = signoff_band(arguments[0] if arguments else None, __doc__)
     bench = PinBench(f"pinload{band}")
     point = one_volt_point(bench, band)
     report(bench, point)

@@ -4,9 +4,8 @@ python3 -m kanrex.search main | sens BAND | pce | yield | s11 [BAND, else SIGNOF
 """
 
 import math
-import os
 
-from .deck import BANDS, VOUT_TOLERANCE, Bench, RunError, figure, run_command, scale_rails
+from .deck import BANDS, VOUT_TOLERANCE, Bench, RunError, figure, run_command, scale_rails, signoff_band
 from .measure import rf
 from .measure.search import crossing, parabola_peak
 
@@ -315,7 +314,7 @@ def main(arguments):
     elif kind == "yield":
         yield_bench()
     elif kind == "s11":
-        s11_bench(int(float(os.environ.get("SIGNOFF_BAND", arguments[1] if len(arguments) > 1 else "x"))))
+        s11_bench(signoff_band(arguments[1] if len(arguments) > 1 else None, __doc__))
     else:
         raise SystemExit(__doc__)
 
