@@ -489,6 +489,12 @@ the resolution of the probe at that power. At ff_70c and 0 dBm the core delivers
 (the holding source carries the output), which is the reverse conduction of R6-6. The bank shares
 and the loss are rows (bank_share433, bank_share915, pin_loss) and are pending with these figures.
 
+**pinload first stepped its power as the square of the output current, and never landed.** Near
+1 V the output current rises faster than that (tt_27c, 433 MHz: 11.5 uA at -12.5 dBm available,
+8.0 uA at -13.1 and 13.9 uA at -12.1 dBm), so the steps overshot from side to side and the bench
+gave up after four held runs. After the first step it now takes the secant through the two runs
+nearest the target, and lands on the third run.
+
 **A bias network with 60 fF couplings still loads each pin with 225 fF.** All twelve gate
 couplings were cut to 5.5 x 5.5 um (60 fF), the PMOS gate diodes shortened to L = 1 um and the
 gate-driven NMOS bleeds made wider and shorter, and the block was drawn again (DRC, LVS and
@@ -543,7 +549,11 @@ Its share meets the 433 MHz row, and pce433 at tt_27c clears 40% by far, but the
 state carries 0.2 pF a pin more than the first cut, so with the drawn bias network's 263 fF the
 match loses 4 to 6.5 dB, and cold start at ss_0c, 915 MHz, which starts from -10 dBm available,
 fails (1.50 V in a scratch copy with the trim removed, that is tuned for today's bias network).
-Its trim needs the redrawn bias network's load first. sens915 did not settle either: in its free
+Its trim needs the redrawn bias network's load first. On the way, series natives with their gates at
+GND between the drain nodes and the start pump cut off on the positive half-cycle and starved it
+(VG stalled near 0.5 V at ss_0c), so their gates now follow `sw`; four pin-fed stages left VG at
+0.8 V in the tuned 433 MHz state and a 45.7% share, so six are used; and a single native bleed on
+VG slowed the cold start, so two are stacked. sens915 did not settle either: in its free
 run VG crept from 1.14 to 1.29 V over five continuations and the drain lift followed it (0.96 to
 1.10 V), so VG needs a defined bleed, or a lift whose level does not follow VG. The lift also sets
 the 1.939 V of stress at tt_27c, 915 MHz. This bank is not in the macro.
