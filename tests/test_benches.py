@@ -1,7 +1,8 @@
 import pytest
 
 from kanrex.deck import RunError
-from kanrex.loop import open_limiter, phase_margin
+from kanrex.kneeramp import swing
+from kanrex.loop import Sweep, has_enable, hold_enable, open_limiter, phase_margin
 from kanrex.netlist import logical_lines, mos_devices
 
 import numpy as np
@@ -63,6 +64,66 @@ def test_phase_margin_of_two_poles():
     gain = 100 / ((1 + 1j * frequency / 1e4) * (1 + 1j * frequency / 1e6))
     margin, _, _ = phase_margin(frequency, gain)
     assert margin == pytest.approx(180 - 89.4 - 38.2, abs=1.5)
+
+
+def test_phase_margin_of_a_peak_from_below():
+    # a resonance that lifts a gain of 0.5 above 1 with its phase already past -180 deg
+    frequency = np.logspace(0, 8, 1601)
+    s = 1j * frequency / 1e5
+    gain = 0.5 / ((1 + s) * (1 + 0.05 * s + s * s))
+    margin, crossing, low = phase_margin(frequency, gain)
+    assert low == pytest.approx(0.5, rel=1e-3)
+    assert margin < 0
+    assert 5e4 < crossing < 2e5
+
+
+def test_phase_margin_with_no_crossing_fails():
+    frequency = np.logspace(0, 8, 801)
+    with pytest.raises(RunError, match="stays below 1"):
+        phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e4))
+
+
+def test_enable_found_by_node_name():
+    assert not has_enable(LIMITER)
+    enabled = LIMITER.replace(".ends", "XSW cg en sg GND sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends")
+    assert has_enable(enabled)
+    held = hold_enable(open_limiter(enabled))
+    assert held.index("Lenhold enhold GND 1e9") < held.index(".ends")
+
+
+def test_knee_grid_adds_the_onset():
+    vout = np.round(np.arange(0, 1.951, 0.001), 3)
+    current = 1e-6 * np.exp((vout - 1.6) / 0.015)
+    sweep = Sweep(np.column_stack((vout, current)), np.column_stack((vout, current))[::-1])
+    levels = sweep.levels()
+    assert 1.4 in levels and 1.8 in levels and 1.61 in levels
+    onset = [level for level in levels if round(level * 100, 6) % 1]
+    assert onset and min(onset) > 1.58 and max(onset) < 1.66
+    assert len(levels) == len(set(levels))
+
+
+def test_enable_branches_from_a_hysteresis():
+    vout = np.round(np.arange(0, 1.951, 0.001), 3)
+    current = np.zeros_like(vout)
+    up = np.column_stack((vout, current, np.where(vout >= 1.65, vout, 0.0)))
+    down = np.column_stack((vout, current, np.where(vout >= 1.62, vout, 0.0)))[::-1]
+    sweep = Sweep(up, down)
+    assert sweep.enabled
+    assert sweep.rise() == pytest.approx(1.65)
+    assert sweep.fall() == pytest.approx(1.619)
+    assert sweep.enable("up", 1.63) == 0.0
+    assert sweep.enable("down", 1.63) == pytest.approx(1.63)
+
+
+def test_swing_of_ten_period_means_ignores_ripple():
+    period = 1 / 433e6
+    time = np.arange(0, 4e-6, period / 30)
+    ripple = 0.05 * np.sin(2 * np.pi * time / period)
+    flat, _ = swing(time, 1.6 + ripple, period, 0, time[-1])
+    assert flat < 1e-4
+    ringing = 1.6 + ripple + 0.15 * np.sin(2 * np.pi * 1e6 * time)
+    swung, _ = swing(time, ringing, period, 0, time[-1])
+    assert swung == pytest.approx(0.3, rel=0.05)
 
 
 def test_rails_follow_vout_and_gate_levels_keep_their_offset():
