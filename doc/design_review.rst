@@ -7,7 +7,7 @@ bench or run that covers it. A second reading of the plan added the cold-start c
 review of the first whole circuit added R3-1 to R3-8, and the runs of the macro with its drawn
 blocks extracted added R4-1 to R4-4. A review of the drawn core and of the plan for the model and the
 datasheet added R5-1 to R5-9, and a review of the limiter and cold-start runs of the model landing
-added R6-1 to R6-6.
+added R6-1 to R6-6. A slow rise of the RF into the limiter's knee added R7-1.
 
 .. list-table::
    :header-rows: 1
@@ -231,10 +231,9 @@ added R6-1 to R6-6.
      - The clamp run at ss_0c, 433 MHz, rings with a period near 1.4 us and a peak ratio near 1/5.5
        (damping about 0.27), while ``clamp_loop`` prints 97 deg.
      - Serious
-     - Open. The ring comes from the limiter, whose comparator path looks inductive between 0.1 and
-       1.5 MHz against the feedforward capacitor. Limiter v24 (65 kOhm in series with that capacitor,
-       XP4 halved) damps it, and v25 keeps that fast path above the knee. Its clamp runs settle at
-       every corner and band, but the load step moves VOUT too little to judge the ring (R6-3).
+     - Open. The ring comes from the limiter's comparator path, which looked inductive between 0.1
+       and 1.5 MHz. Limiter v26 compensates the comparator itself (R7-1). Its clamp runs settle, but
+       the load step moves VOUT too little to judge the ring (R6-3).
      - ``clamp_step`` (pending); the v24 and v25 clamp runs in ``doc/design_notes.md``
    * - R5-4
      - At sf_27c the limiter draws 207 uA at 1.3 V, because its PMOS reference and NMOS stack move
@@ -289,21 +288,17 @@ added R6-1 to R6-6.
        of gain 200, so at ss_0c, 433 MHz, 6.5 us into a cold start it drew 17.5 uA while the load
        took 7 uA, and VOUT reached only 0.79 V after 10 us.
      - Serious
-     - The feedforward reaches the shunt gate through a switch that the stack's own current closes
-       near the knee (v25). Below that its current goes to GND.
-     - ``coldstart`` at the CI corners and at the six crossings (1.097 V or more), ``make
-       coldstart-power`` (0.22 to 0.84 dB above the tuned sensitivity), ``limiter_low``;
-       ``limiter_ramp`` misses at seven of nine corners (pending)
+     - Limiter v26 has no feedforward capacitor, and 1 MOhm from the shunt gate to GND drains what a
+       rising VOUT couples into it.
+     - ``coldstart``, ``limiter_low``, ``limiter_ramp`` (0.91 uA or less at the nine corners)
    * - R6-2
-     - Without a fast path the clamp overshoots by 0.16 to 0.50 V on the 5 to 9.5 V/us edge of a
-       0 dBm start, and with the capacitor removed the clamp run at ss_0c never settled.
+     - With an uncompensated comparator and no fast path, the clamp overshoots by 0.16 to
+       0.50 V on the 5 to 9.5 V/us edge of a 0 dBm start, and the clamp run at ss_0c never settled.
      - Serious
-     - The switched feedforward closes on an edge before VOUT reaches the knee, because its
-       enable follows a capacitive copy of the stack tap.
-     - ``limiter_edge`` (1.65 to 1.91 V at the nine corners, with the tap copy's divider at
-       12 x 12 um), ``clamp`` and ``stress`` at the CI corners and in ``make crossings``, and
-       ``make clamp-modes`` (RF gap and BAND change at ss_0c and ff_70c: VOUT 1.868 V at most, but
-       2.048 V of stress in the bank's VG pump after the gap at ss_0c, pending as
+     - Limiter v26 compensates its comparator, which then clamps the edge without a fast path.
+     - ``limiter_edge`` (1.78 V or less at the nine corners), ``clamp`` and ``stress`` at the CI
+       corners; ``make crossings`` and ``make clamp-modes`` were run with v25 only (VOUT 1.868 V at
+       most, but 2.048 V of stress in the bank's VG pump after an RF gap at ss_0c, pending as
        ``bank_pump_stress``)
    * - R6-3
      - A small load step while clamped moves VOUT by 0.5 to 1.4 mV, under the RF ripple, so the
@@ -338,3 +333,9 @@ added R6-1 to R6-6.
        gate-driven NMOS bleeds raised the core's efficiency at 0 dBm (VOUT held at 1.3 V) from -0.1
        to 24.2% at ff_70c, and is not in the macro yet.
      - ``pinload`` at 433 MHz (``clamp_core_pct``, printed, no row), ``clamp`` at ff_70c
+   * - R7-1
+     - RF raised slowly into the knee: the comparator drove the shunt gate alone, and VOUT swung
+       0.29 V.
+     - Serious
+     - Limiter v26: Miller capacitor and 1 MOhm on the shunt gate; fast path removed.
+     - ``knee_loop`` at nine corners, ``knee_ramp``

@@ -23,6 +23,10 @@ HOLD = 6e-6
 JUDGED = 4e-6
 MEAN_PERIODS = 10
 VOUT_GUESS = 1.52
+# The rise only has to show a swing near 1 MHz, so it runs at 20 points a period against the 30
+# of the steady point. At tt_27c that read 2.25 mV of swing against 2.02 mV at 30 points, with the
+# final VOUT 0.07 mV apart, in 262 s of simulation against 428 s.
+RISE_POINTS_PER_PERIOD = 20
 
 
 def swing(time, vout, period, start, stop):
@@ -50,6 +54,7 @@ def main(arguments):
     duration = RAMP + HOLD
     run_name = "kneeramp_rise"
     stored = JUDGED + 0.5e-6
+    bench.points_per_period = RISE_POINTS_PER_PERIOD
     bench.simulate(run_name, bench.deck(run_name, BAND, END_DBM, duration, nodes=steady.nodes,
                                         envelope=envelope, stored=stored))
     vectors = read_raw(bench.folder / f"{run_name}.raw")[-1]["vectors"]

@@ -132,42 +132,40 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
 - bank_share433, bank_share915 and pin_loss: the first-cut bank takes 45 to 47% (433 MHz) and 28 to
   41% (915 MHz) of the delivered power against 25 and 10%, and the match loses up to 3.66 dB
   (ss_0c, 915 MHz) against 2.5 dB, with the drawn bias network's 263 fF a pin against 120 fF.
-- limiter_ramp: the limiter alone sinks 10 to 36 uA on a 0.1 V/us ramp to 1.2 V at seven of nine
-  corners (0.18 to 0.22 uA at ss_0c and ss_0c_low). On the ramp the reference mirror's gate follows
-  VOUT, so the reference carries almost nothing below about 1.1 V and the fast path's enable closes.
-  The cold start is slower than that ramp and holds at every corner and crossing.
-- clamp_step: with limiter v25 the clamped loop is stiff, and a 25 uA load step moves VOUT by only 3
-  to 10 mV, under the 20 mV the step judge needs. A larger step leaves the clamp at tt_27c,
-  433 MHz, and a step up in available power lowers VOUT there, because the core delivers less at
-  the higher swing. At ff_70c, 433 MHz, VOUT sits below the limiter's knee at 0 dBm. At the six
-  crossings the row has one value, 0.280 at ss_70c, 433 MHz.
+- clamp_step: with limiter v26 the step is judged at no CI corner. At 915 MHz VOUT is still about
+  0.5 mV from settled at the step, because the compensated comparator takes 5 to 6 us to recover
+  from the start-up edge, and at 433 MHz it is still 1.1 to 1.5 mV from settled 4 us after the step
+  (tt_27c, ss_0c), against the 0.2 mV the step judge needs. At ff_70c, 433 MHz, VOUT sits below the
+  limiter's knee at 0 dBm. With v25 the step moved VOUT by only 3 to 10 mV, under the 20 mV the
+  judge needs.
 - bank_pump_stress: at sf_27c (a crossing, `make crossings`) the first-cut bank's VG pump and clamp
   devices see 2.146 V in the clamp run, and 2.048 V after an RF gap at ss_0c (`make clamp-modes`),
   against the 1.95 V stress limit. That bank is to be replaced.
 - the model rows (above) and the model's fault. The model was fitted on limiter v13 and has not
-  been refitted on v25.
+  been refitted on v25 or v26.
 - the datasheet, which `make datasheet` writes from a CI run's signoff folder, not yet made from a
   CI run of this commit.
 
-**Limiter v25.** The shunt limiter keeps the thick-oxide NMOS reference of v24 through a one-unit
-PMOS mirror a side, and its 1 pF feedforward to the shunt gate is switched in by the stack's own
-current near the knee, so a slowly rising VOUT below the knee sees nothing of it in DC. Measured on
-the limiter alone (`benches/limiter.sp`, schematic; clamp_loop from the loop bench) by `signoff sim`
-at the nine corners, with the cell of commit baaec76 (the tap copy's divider at 12 x 12 um):
+**Limiter v26.** The shunt limiter compares its two-diode NMOS stack against a chain of
+thick-oxide NMOS through a one-unit PMOS mirror a side, and a mirror gain of about 10,000 drives the
+shunt. The comparator is compensated on its own: 0.2 pF from the mirror node to the shunt gate
+splits its two slow poles, and 1 MOhm from the shunt gate to GND keeps them apart where the shunt
+starts to conduct. There is no feedforward path. Measured on the limiter alone (`benches/limiter.sp`
+and the loop bench, schematic) by `signoff sim` at the nine corners, with the cell as committed:
 
 | Row | Limit | Worst of nine corners | Where |
 |---|---|---|---|
-| limiter_low (largest DC current, 0 to 1.3 V) | 0.2 uA or less | 0.19987 uA | ff_70c, ff_70c_high |
-| limiter_ramp (0 to 1.2 V at 0.1 V/us) | 1 uA or less | 35.5 uA (met only at ss_0c and ss_0c_low) | ss_70c |
-| limiter_edge (8 kOhm, 20 pF, 1 MOhm, 3.2 V step) | 1.95 V or less | 1.907 V | ss_0c_low |
-| ilim | 0.2 uA or less | 0.19987 uA | ff_70c, ff_70c_high |
-| clamp_loop | 45 deg or more | 63.7 deg | ff_70c_high |
+| knee_loop (1.40 to 1.80 V, current feed, 1 MOhm \|\| 20 pF) | 45 deg or more | 50.9 deg | ff_0c |
+| clamp_loop (1.9 V) | 45 deg or more | 79.2 deg | fs_27c |
+| limiter_low (largest DC current, 0 to 1.3 V) | 0.2 uA or less | 0.124 uA | ff_70c, ff_70c_high |
+| limiter_ramp (0 to 1.2 V at 0.1 V/us) | 1 uA or less | 0.91 uA | ff_70c_high |
+| limiter_edge (8 kOhm, 20 pF, 1 MOhm, 3.2 V step) | 1.95 V or less | 1.780 V | ss_0c_low |
+| ilim | 0.2 uA or less | 0.124 uA | ff_70c, ff_70c_high |
 
-The VOUT at which the limiter alone sinks 1 uA is 1.580 / 1.690 / 1.430 V and 0.5 mA is 1.676 /
-1.736 / 1.583 V at tt_27c / ss_0c / ff_70c (`limiter.knee_1u_v` and `knee_500u_v`). The table of
-every corner, the clamp runs and the runs across an RF gap and a BAND change (`make clamp-modes`:
-VOUT 1.868 V at most, but 2.048 V of device stress in the bank after a 2 us gap at ss_0c) are in
-`doc/design_notes.md` (Limiter, v25).
+The VOUT at which the limiter alone sinks 1 uA is 1.605 / 1.714 / 1.460 V and 0.5 mA is 1.695 /
+1.769 / 1.605 V at tt_27c / ss_0c / ff_70c (`limiter.knee_1u_v` and `knee_500u_v`). After a fast
+edge has pulled VOUT under the knee, the comparator takes 5 to 6 us to let it back up (within
+2 mV). The table of every corner and the versions tried are in `doc/design_notes.md` (Limiter, v26).
 
 **Cold start against the tuned sensitivity (433 MHz, available power).** The lowest available
 power from which the macro, every node at 0 V, reaches 1 V within 10 us was swept in 0.5 dB steps
@@ -181,15 +179,16 @@ sens433 bench's available power at the same corners:
 | ff_70c | -12.0 dBm | -12.62 dBm | 0.62 dB |
 
 The aim of 1 dB or less between them is met at all three corners (with limiter v13 the gaps were
-2.2, 3.3 and 1.1 dB). The sweep was not rerun with the 12 x 12 um divider.
+2.2, 3.3 and 1.1 dB). The sweep was not rerun with limiter v26.
 
 Crossings: `make crossings` ran the limiter, ilim, loop, iq, pgood, main, coldstart and clamp
-benches of the macro and each drawn block's own row at the six crossings, with the cells of commit
-baaec76 (rectifier core and bias network extracted, the other blocks schematic); the table is in
-`doc/design_notes.md`. main, coldstart, clamp and the limiter's DC window, edge and loop hold at all
-six. limiter_ramp misses as at the CI corners, clamp_step has one value (0.280 at ss_70c, 433 MHz),
-and the stress row misses at sf_27c (2.146 V in the bank's VG pump). Not run: per-block mismatch of
-the bank and the limiter.
+benches of the macro and each drawn block's own row at the six crossings, with limiter v25 and the
+cells of commit baaec76 (rectifier core and bias network extracted, the other blocks schematic); the
+table is in `doc/design_notes.md`. main, coldstart, clamp and the limiter's DC window, edge and loop
+held at all six, clamp_step had one value (0.280 at ss_70c, 433 MHz), and the stress row missed at
+sf_27c (2.146 V in the bank's VG pump). The macro's benches have not been run at the crossings with
+limiter v26; the limiter's own rows at the crossings are in `signoff/kanrex_crossings.toml`, run in
+CI. Not run: per-block mismatch of the bank and the limiter.
 
 Other points a user should know:
 
@@ -236,6 +235,17 @@ and the bank, holds VOUT at 1 V and steps the available power until 10 uA (withi
 macro. From the fundamentals of each block's pin currents it prints the block's share of the
 delivered power and its effective capacitance and conductance a pin, and the loss from available to
 delivered power. At 433 MHz it adds a held run at 0 dBm available with VOUT at 1.3 V.
+
+The loop bench opens the limiter's shunt loop at the shunt gate by double injection (a series
+voltage probe and a shunt current source), so both sides keep their loading. It judges the loop at
+1.9 V fed from 5 kOhm, 50 kOhm and a current source (clamp_loop), and across the knee from a current
+source into 1 MOhm || 20 pF every 10 mV from 1.40 to 1.80 V and every 1 mV where a forced-VOUT
+sweep shows 0.3 to 30 uA in the limiter (knee_loop). Each margin is the worst over every unity
+crossing of the loop gain. A limiter with a fast-path enable would be judged on both DC branches of
+that enable. The kneeramp bench settles the macro at -10 dBm available (433 MHz, 100 kOhm || 20 pF),
+raises the RF amplitude linearly to -7 dBm over 12 us, holds it for 6 us and gives the peak to peak
+of ten-period means of VOUT over the last 4 us, so a sustained swing is told from RF ripple and
+settling (knee_ramp).
 
 ## Use
 

@@ -372,6 +372,77 @@ before). Clamp runs of the macro at 433 MHz with it settle before the step at tt
 1.692 V) and ss_0c (1.834 V, against 1.836 V with v25), so the larger copy did not bring back the
 enable's oscillation in the clamp.
 
+### v26: a compensated comparator in place of the fast path
+
+**v25 oscillated at its knee while its fast path was off.** With the RF raised slowly from -10 to
+-7 dBm available (433 MHz, tt_27c, 100 kOhm || 20 pF) the macro's VOUT swung by 289.9 mV near
+1 MHz (`kneeramp`, ten-period means over the last 4 us). The loop bench, fed from a current source
+into 1 MOhm || 20 pF and judged every 10 mV from 1.40 to 1.80 V and every 1 mV where the shunt
+carries 0.3 to 30 uA, gave -69.3 / -82.7 / -57.7 deg at tt_27c / ss_0c / ff_70c and -44.9 to
+-84.6 deg at the crossings. The enable rose only once the shunt already sank tens to hundreds of
+uA, and below that only the comparator drove the shunt gate. The comparator runs on about a
+ten-thousandth of the shunt current, so its mirror node n1 and the shunt gate sg are two poles
+that fall with that current, and near the knee both sat under the crossover that the 20 pF output
+sets. clamp_loop did not see it, because at 1.9 V the enable is high and the fast path carries the
+loop.
+
+**Fix.** A 0.2 pF MIM from n1 to sg (Miller) makes n1 the dominant pole and moves sg out to
+gm(XP4) / C(sg), and 1 MOhm of xhigh_po from sg to GND keeps 1 uS on the shunt gate where the
+shunt starts to conduct. The comparator is then stable on its own, so the 1 pF / 65 kOhm
+feedforward, its switch and the enable (tap copy divider, XMF, XPU, XI, XEN, XFB) were removed.
+The resistor takes 0.45 uA from XP4 before the shunt turns on, which moves the knees up by 25 to
+30 mV, and it also drains what a slow VOUT ramp couples into sg, so limiter_ramp is now met.
+
+The limiter alone (schematic, `signoff sim` of loop, ilim and limiter at the nine corners):
+
+| Corner | knee_loop (deg) | clamp_loop (deg) | ilim (uA) | limiter_ramp (uA) | limiter_edge (V) | V at 1 uA / 0.5 mA (V) |
+|---|---|---|---|---|---|---|
+| tt_27c | 53.8 | 82.5 | 0.074 | 0.35 | 1.649 | 1.605 / 1.695 |
+| ss_0c | 54.0 | 80.3 | 0.045 | 0.23 | 1.745 | 1.714 / 1.769 |
+| ff_70c | 56.5 | 84.1 | 0.124 | 0.58 | 1.539 | 1.460 / 1.605 |
+| ss_70c | 57.3 | 81.5 | 0.064 | 0.48 | 1.618 | 1.579 / 1.658 |
+| ff_0c | 50.9 | 83.5 | 0.089 | 0.34 | 1.693 | 1.611 / 1.719 |
+| sf_27c | 56.4 | 85.0 | 0.115 | 0.32 | 1.692 | 1.465 / 1.643 |
+| fs_27c | 53.5 | 79.2 | 0.045 | 0.35 | 1.755 | 1.727 / 1.777 |
+| ss_0c_low | 52.8 | 80.1 | 0.045 | 0.26 | 1.780 | 1.720 / 1.780 |
+| ff_70c_high | 57.3 | 83.9 | 0.124 | 0.91 | 1.529 | 1.454 / 1.596 |
+
+In every case the worst knee point is where the shunt carries about 1 uA. ilim at ff_70c fell from
+0.19987 uA to 0.124 uA, because the enable's comparator and its leak are gone.
+
+What was tried on the way, on the limiter alone. Up to the row marked (*) the grid was every
+2 mV from 1.55 to 1.75 V and the figures are the worst of tt_27c, ss_0c, fs_27c and ff_0c; from
+there on it is the grid above.
+
+| Attempt | Result |
+|---|---|
+| a shunt-gate copy (1 um) pulling the enable's node pd, XFB kept | en rose below the knee, but the DC solution at 1.3 V landed with en high at ss_0c (0.114 uA) and limiter_ramp at ss_0c rose from 0.22 to 1.95 uA |
+| the same, 0.5 um | ilim 0.262 uA at ff_70c from the en-high state |
+| XFB removed (en single-valued in DC), XI at l = 0.5 um (12 nA less leak at ff_70c), copy 5 um | 4.1 deg at tt_27c where en sits half way, -23.7 deg at fs_27c with en still low at 0.85 uA; fed from a current source 3 uA over its load at tt_27c, VOUT swung from 1.49 to 1.68 V |
+| the enable's comparator given a lead (XMF wider, or XPU three units in series) | ilim 0.220 and 0.231 uA at ff_70c |
+| bleed XNB at l = 4 um, 2 pF feedforward, XP4 halved, a 20 um copy, a regenerative enable gated by sg | -12 to -21 deg at tt_27c; XP4 halved moved the 0.5 mA knee up by 75 mV |
+| 0.25 or 0.5 pF from VOUT to n1 | limiter_edge 2.2 to 2.9 V |
+| 1 MOhm, 500 kOhm or 250 kOhm from sg to GND | 24, 34 and 39 deg at tt_27c; 500 and 250 kOhm moved the 0.5 mA knee up by 66 and 125 mV |
+| 1 MOhm and 0.1, 0.2 or 0.4 pF from n1 to sg, fast path kept | 43, 54 and 68 deg (*) |
+| 1 MOhm and 0.4 pF, fast path kept | -27.1 deg at 1.609 V, tt_27c, the one 1 mV point where en sits half way; fed 2.45 uA over its load VOUT toggled en and swung 4 mV |
+| the same with the switch held open, then with the fast path removed | 67.9 and 63.7 deg or more, edge 1.755 V or less |
+
+**0.4 pF recovered too slowly.** After a fast edge the shunt turns on before VOUT reaches the
+knee, and the comparator then recovers at the few tens of nA by which the reference and the stack
+differ, into the Miller capacitor. Fed from 8 kOhm and a 2.2 or 3.2 V step, the limiter alone took
+7.7 to 9.8 us to settle within 2 mV with 0.4 pF, and in the macro four of the six clamp runs at
+the CI corners had not settled before their step (2.2 to 8.9 mV still to come). With 0.2 pF it
+takes 5.3 to 5.7 us (2.2 V step), and the clamp runs at tt_27c (both bands), ss_0c and ff_70c (915 MHz)
+settled: clamp 1.622, 1.629, 1.731 and 1.497 V, stress 1.800 V or less. 0.13 pF settled in 4 us
+but gave 44.4 deg at ff_0c, and 0.1 pF with 500 kOhm in series settled in 3.0 to 3.6 us with 40.8
+to 45.2 deg.
+
+In the macro with 0.4 pF (`signoff sim` at the CI corners) knee_ramp read 0.18 / 1.91 / 0.22 mV
+and coldstart 1.33 V or more at both bands. With 0.2 pF, in the CI run of f267a42, knee_ramp read
+2.0 mV at tt_27c: the ten-period means fall steadily by 2 mV over the judged 4 us, the
+comparator's recovery once the ramp ends, with no swing. The other figures of the cell as built are
+those of the CI run in the README.
+
 ## Bank and VG pump
 
 **The pump stalled at 0.33 V (ss_0c) and 0.03 V (tt_27c).** nfet_03v3_nvt at L = 0.5 um has its
@@ -1096,11 +1167,16 @@ swing rose from 0.69 to 1.07 V peak, so the core itself delivers less at that sw
 the bias network must stop, found at ff_70c at 0 dBm as well). A power step therefore does not
 give the loop a clean current step either, and the deck keeps the load step. clamp_step stays on
 the pending list; its next attempt needs a core that keeps its output current at high swing.
+With limiter v26 (CI run of f267a42) the step is judged nowhere: the comparator's 5 to 6 us recovery
+from the start-up edge leaves VOUT 0.44 to 0.59 mV from settled at the 915 MHz step and 1.1 to
+1.5 mV from settled at the end of the 433 MHz runs, against the judge's 0.2 mV.
 
-**limiter_ramp (1 uA or less on a 0.1 V/us ramp from 0 to 1.2 V, limiter alone).** The fast
-path's enable must stay low on a slow ramp and rise within about 20 ns on a 10 V/us edge, at every
-corner, from currents of tens of nA. Every enable tried so far trades one against the other
-(table in Limiter, v25). Three recorded attempts on the limiter alone at the nine corners:
+**limiter_ramp (1 uA or less on a 0.1 V/us ramp from 0 to 1.2 V, limiter alone), now met.**
+Limiter v26 has no fast path, and its 1 MOhm on the shunt gate drains what the ramp couples in, so
+it sinks 0.23 to 0.91 uA at the nine corners (Limiter, v26). What follows is how v25 missed it. The
+fast path's enable had to stay low on a slow ramp and rise within about 20 ns on a 10 V/us edge, at every
+corner, from currents of tens of nA. Every enable tried traded one against the other
+(table in Limiter, v25). Four recorded attempts on the limiter alone at the nine corners:
 
 | Attempt | limiter_ramp | limiter_edge | Why it was left |
 |---|---|---|---|
@@ -1113,9 +1189,7 @@ A probe of attempt 3 on the ramp at tt_27c shows why no sizing of the enable's c
 With VOUT at 1.0 V the reference mirror's gate rd sits at 0.944 V on the ramp, against 0.164 V in
 DC: the chain's few nA cannot pull rd down as fast as VOUT lifts it through the mirror's gates, so
 the reference carries almost nothing until about 1.1 V, and any copy of the stack current then
-wins. In DC the enable is low up to the knee (pd 0.997 V and en 1.4 mV at 1.0 V). The next attempt
-needs an enable whose reference follows a 0.1 V/us ramp, or one that does not compare against
-the chain at all, and it must draw nothing at 1.3 V. With v25 the slow rise of a cold start still passes
+wins. In DC the enable is low up to the knee (pd 0.997 V and en 1.4 mV at 1.0 V). With v25 the slow rise of a cold start still passes
 (coldstart), because the enable closes near 1.05 V at tt_27c, near 0.65 V at ff_70c and above
 1.2 V at ss_0c, and at the cold start's own pace of 25 to 200 mV/us the fast path then takes 5 to
 40 uA only once VOUT is that high.
