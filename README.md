@@ -63,58 +63,65 @@ the pending list.
 ### Transistors
 
 
-Every figure below comes from the CI run of `make test` on commit bb0e65e, on a clean clone with an
+Every figure below comes from the CI run of `make test` on commit c35f070, on a clean clone with an
 empty HOME (`signoff run signoff/kanrex.toml`, verdict SIGNOFF OPEN: every failing row is on the
 pending list). The rectifier core and the bias network are drawn and **extracted** (capacitance
 only), while the bank, the limiter and the detector are schematic with estimated wire loads, so
 signoff's "met on the schematic" covers rows whose core was extracted. Each cell is the worst value
 at that corner, over both bands where a row has them and over all 30 mismatch samples for
 yield433. The table was printed by `python3 doc/results_table.py` from that run's
-`spec/values.csv`. The model rows have no value at ss_0c and ff_70c, and model_span reads 6.82 dB
+`spec/values.csv`. The model rows have no value at ss_0c and ff_70c, and model_span reads 7.02 dB
 at tt_27c, from a model fitted before limiter v25 was built.
 
 | Row | Limit | tt_27c | ss_0c | ff_70c |
 |---|---|---|---|---|
-| main_tt | >= 1 V | 1.373 |  |  |
-| main | >= 1 V | 1.373 | 1.372 | 1.249 |
-| sens433 | <= -13 dBm | -15.17 | -14.9 | -14.84 |
+| main_tt | >= 1 V | 1.375 |  |  |
+| main | >= 1 V | 1.375 | 1.377 | 1.25 |
+| sens433 | <= -13 dBm | -15.17 | -14.91 | -14.84 |
 | sens915 | <= -11 dBm | -16.16 | -16.31 | -15.34 |
-| pce433 | >= 40 % | 37.63 | 38.08 | 32.1 |
-| yield433 | >= 1 V |  | 1.515 |  |
-| clamp | <= 1.95 V | 1.704 | 1.847 | 1.494 |
-| ilim | <= 0.2 uA | 0.1012 | 0.05618 | 0.1999 |
-| iq | <= 0.5 uA | 0.2335 |  |  |
-| clamp_loop | >= 45 deg | 71.98 | 75.42 | 74.49 |
-| coldstart | >= 1 V | 1.369 | 1.202 | 1.312 |
+| pce433 | >= 40 % | 37.71 | 38.43 | 32.16 |
+| yield433 | >= 1 V |  | 1.518 |  |
+| clamp | <= 1.95 V | 1.629 | 1.731 | 1.497 |
+| ilim | <= 0.2 uA | 0.07359 | 0.04546 | 0.1238 |
+| iq | <= 0.5 uA | 0.222 |  |  |
+| clamp_loop | >= 45 deg | 82.5 | 80.28 | 84.13 |
+| coldstart | >= 1 V | 1.47 | 1.342 | 1.336 |
 | pgood_start | >= 1 | 1 | 1 | 1 |
-| model_span | >= 8 dB | 6.821 |  |  |
+| model_span | >= 8 dB | 7.015 |  |  |
 | model_agree | <= 1 dB |  |  |  |
 | s11 | <= -10 dB (stretch) |  |  |  |
-| pce60 | >= 60 % (stretch) | 37.63 |  |  |
-| stress | <= 1.95 V | 1.8 | 1.847 | 1.651 |
+| pce60 | >= 60 % (stretch) | 37.71 |  |  |
+| stress | <= 1.95 V | 1.8 | 1.821 | 1.651 |
 | clamp_step | <= 0.236 |  |  |  |
-| limiter_low | <= 0.2 uA | 0.1012 | 0.05618 | 0.1999 |
-| limiter_ramp | <= 1 uA | 19.7 | 0.2157 | 15.14 |
-| limiter_edge | <= 1.95 V | 1.787 | 1.872 | 1.692 |
+| knee_loop | >= 45 deg | 53.8 | 53.96 | 56.51 |
+| knee_ramp | <= 10 mV | 2.248 |  |  |
+| bank_share433 | <= 25 % | 46.72 | 46.36 | 44.96 |
+| bank_share915 | <= 10 % | 33.15 | 27.83 | 40.91 |
+| pin_loss | <= 2.5 dB | 2.736 | 3.661 | 2.188 |
+| limiter_low | <= 0.2 uA | 0.07359 | 0.04546 | 0.1238 |
+| limiter_ramp | <= 1 uA | 0.3458 | 0.2342 | 0.5844 |
+| limiter_edge | <= 1.95 V | 1.649 | 1.745 | 1.539 |
 | pgood_rise | <= 0.95 V | 0.8559 | 0.9323 | 0.743 |
 | pgood_fall | >= 0.6 V | 0.7762 | 0.8516 | 0.674 |
 | pgood_hysteresis | >= 0.05 V | 0.07964 | 0.08072 | 0.06898 |
-| pgood_spread | <= 0.02 V | 0.001646 (30 samples) |  |  |
-| bank_share433 | <= 25 % | 46.72 | 46.35 | 44.96 |
-| bank_share915 | <= 10 % | 33.15 | 27.82 | 40.89 |
-| pin_loss | <= 2.5 dB | 2.736 | 3.66 | 2.188 |
+| pgood_spread | <= 0.02 V | 0.001646 |  |  |
 | model_vout_error | <= 50 mV |  |  |  |
 
 In the same run the s11 stretch row (extracted core and bias network) read -6.55 dB (915 MHz) at
 tt_27c, -4.28 and -4.32 dB at ss_0c, and -7.05 and -7.79 dB at ff_70c (433 and 915 MHz); at tt_27c,
 433 MHz, its held run at 0.6 V was still 0.83 uA from settled after five continuations, so the row
-has no value there and gates nothing. That CI run took 2256 s (37.6 minutes) on this 8-core machine,
-within the 45-minute aim. It is the first with the pinload bench (about 1,150 core-seconds for its
-six runs) and with the pce433 grid that steps until it brackets its peak (about 1,800
-core-seconds, against about 1,440 before). The run of fed4cf8, without either, had taken 2387 s,
-and the run of 9a35fd9, with the same benches as fed4cf8, 2260 s, so the wall time moves by a few
-minutes from run to run. s11 reads its figure
-from held runs on the load line (How the benches measure).
+has no value there and gates nothing. s11 reads its figure from held runs on the load line (How the
+benches measure).
+
+That CI run took 2765 s on this 8-core machine, and the run of f267a42, with the knee ramp's rise at
+30 points a period, 2724 s. Both are over the 45-minute aim by one to two minutes (ci_time in
+`signoff/pending`). The macro's spec runs add up to about 19,600 core-seconds, of which yield433
+takes about 5,000, the clamp runs 2,800, coldstart 2,500, pce433 2,100, s11 1,800, pinload 1,200,
+the model 1,000, kneeramp 530 and the loop bench 170. The run of bb0e65e, without kneeramp and with
+the loop bench at 1.9 V only, had taken 2256 s.
+
+The knee_ramp figure at tt_27c is a steady fall of the ten-period means over the judged 4 us, the
+comparator's recovery once the ramp ends, with no swing.
 
 The pinload rows come from held runs at 1 V with the first-cut bank: the bank takes 45 to 47% of
 the delivered power at 433 MHz and 28 to 41% at 915 MHz, and each pin carries 263 to 267 fF of the
@@ -126,7 +133,7 @@ That is why main, coldstart and pce433 read higher than before with the same cir
 
 The rows still missed, and the parts not built yet, are in `signoff/pending`:
 
-- pce433: 37.6 / 38.1 / 32.1% against 40% (CI run above), with the first-cut bank. A floating-switch
+- pce433: 37.7 / 38.4 / 32.2% against 40% (CI run above), with the first-cut bank. A floating-switch
   bank gave 55.4% at tt_27c in the macro, but with the drawn bias network its match loses 4.2 to
   6.6 dB, so it is not in the macro yet (`doc/design_notes.md`).
 - bank_share433, bank_share915 and pin_loss: the first-cut bank takes 45 to 47% (433 MHz) and 28 to
@@ -143,6 +150,8 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
   against the 1.95 V stress limit. That bank is to be replaced.
 - the model rows (above) and the model's fault. The model was fitted on limiter v13 and has not
   been refitted on v25 or v26.
+- ci_time: `.ci/run` takes 2724 to 2765 s on this machine, one to two minutes over the 45-minute
+  aim (below).
 - the datasheet, which `make datasheet` writes from a CI run's signoff folder, not yet made from a
   CI run of this commit.
 
