@@ -2,7 +2,7 @@ import pytest
 
 from kanrex.deck import RunError
 from kanrex.kneeramp import swing
-from kanrex.loop import Sweep, has_enable, hold_enable, open_limiter, phase_margin
+from kanrex.loop import NoCrossing, knee_levels, open_limiter, phase_margin
 from kanrex.netlist import logical_lines, mos_devices
 
 import numpy as np
@@ -79,40 +79,18 @@ def test_phase_margin_of_a_peak_from_below():
 
 def test_phase_margin_with_no_crossing_fails():
     frequency = np.logspace(0, 8, 801)
-    with pytest.raises(RunError, match="stays below 1"):
+    with pytest.raises(NoCrossing, match="stays below 1"):
         phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e4))
-
-
-def test_enable_found_by_node_name():
-    assert not has_enable(LIMITER)
-    enabled = LIMITER.replace(".ends", "XSW cg en sg GND sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends")
-    assert has_enable(enabled)
-    held = hold_enable(open_limiter(enabled))
-    assert held.index("Lenhold enhold GND 1e9") < held.index(".ends")
 
 
 def test_knee_grid_adds_the_onset():
     vout = np.round(np.arange(0, 1.951, 0.001), 3)
     current = 1e-6 * np.exp((vout - 1.6) / 0.015)
-    sweep = Sweep(np.column_stack((vout, current)), np.column_stack((vout, current))[::-1])
-    levels = sweep.levels()
+    levels = knee_levels(vout, current)
     assert 1.4 in levels and 1.8 in levels and 1.61 in levels
     onset = [level for level in levels if round(level * 100, 6) % 1]
     assert onset and min(onset) > 1.58 and max(onset) < 1.66
     assert len(levels) == len(set(levels))
-
-
-def test_enable_branches_from_a_hysteresis():
-    vout = np.round(np.arange(0, 1.951, 0.001), 3)
-    current = np.zeros_like(vout)
-    up = np.column_stack((vout, current, np.where(vout >= 1.65, vout, 0.0)))
-    down = np.column_stack((vout, current, np.where(vout >= 1.62, vout, 0.0)))[::-1]
-    sweep = Sweep(up, down)
-    assert sweep.enabled
-    assert sweep.rise() == pytest.approx(1.65)
-    assert sweep.fall() == pytest.approx(1.619)
-    assert sweep.enable("up", 1.63) == 0.0
-    assert sweep.enable("down", 1.63) == pytest.approx(1.63)
 
 
 def test_swing_of_ten_period_means_ignores_ripple():

@@ -250,11 +250,10 @@ voltage probe and a shunt current source), so both sides keep their loading. It 
 1.9 V fed from 5 kOhm, 50 kOhm and a current source (clamp_loop), and across the knee from a current
 source into 1 MOhm || 20 pF every 10 mV from 1.40 to 1.80 V and every 1 mV where a forced-VOUT
 sweep shows 0.3 to 30 uA in the limiter (knee_loop). Each margin is the worst over every unity
-crossing of the loop gain. A limiter with a fast-path enable would be judged on both DC branches of
-that enable. The kneeramp bench settles the macro at -10 dBm available (433 MHz, 100 kOhm || 20 pF),
-raises the RF amplitude linearly to -7 dBm over 12 us, holds it for 6 us and gives the peak to peak
-of ten-period means of VOUT over the last 4 us, so a sustained swing is told from RF ripple and
-settling (knee_ramp).
+crossing of the loop gain. The kneeramp bench settles the macro at -10 dBm available (433 MHz,
+100 kOhm || 20 pF), raises the RF amplitude linearly to -7 dBm over 12 us, holds it for 6 us
+and gives the peak to peak of ten-period means of VOUT over the last 4 us, so a sustained swing is
+told from RF ripple and settling (knee_ramp).
 
 ## Use
 

@@ -376,9 +376,9 @@ enable's oscillation in the clamp.
 
 **v25 oscillated at its knee while its fast path was off.** With the RF raised slowly from -10 to
 -7 dBm available (433 MHz, tt_27c, 100 kOhm || 20 pF) the macro's VOUT swung by 289.9 mV near
-1 MHz (`kneeramp`, ten-period means over the last 4 us). The loop bench, fed from a current source
-into 1 MOhm || 20 pF and judged every 10 mV from 1.40 to 1.80 V and every 1 mV where the shunt
-carries 0.3 to 30 uA, gave -69.3 / -82.7 / -57.7 deg at tt_27c / ss_0c / ff_70c and -44.9 to
+1 MHz (`kneeramp`, ten-period means over the last 4 us). The loop bench of commit 9b2105a, fed
+from a current source into 1 MOhm || 20 pF and judged every 10 mV from 1.40 to 1.80 V and every
+1 mV where the limiter sinks 0.3 to 30 uA, on both DC branches of the enable, gave -69.3 / -82.7 / -57.7 deg at tt_27c / ss_0c / ff_70c and -44.9 to
 -84.6 deg at the crossings. The enable rose only once the shunt already sank tens to hundreds of
 uA, and below that only the comparator drove the shunt gate. The comparator runs on about a
 ten-thousandth of the shunt current, so its mirror node n1 and the shunt gate sg are two poles
@@ -407,7 +407,7 @@ The limiter alone (schematic, `signoff sim` of loop, ilim and limiter at the nin
 | ss_0c_low | 52.8 | 80.1 | 0.045 | 0.26 | 1.780 | 1.720 / 1.780 |
 | ff_70c_high | 57.3 | 83.9 | 0.124 | 0.91 | 1.529 | 1.454 / 1.596 |
 
-In every case the worst knee point is where the shunt carries about 1 uA. ilim at ff_70c fell from
+In every case the worst knee point is where the limiter sinks about 1 uA. ilim at ff_70c fell from
 0.19987 uA to 0.124 uA, because the enable's comparator and its leak are gone.
 
 What was tried on the way, on the limiter alone. Up to the row marked (*) the grid was every
