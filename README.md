@@ -174,7 +174,8 @@ and the loop bench, schematic) by `signoff sim` at the nine corners, with the ce
 The VOUT at which the limiter alone sinks 1 uA is 1.605 / 1.714 / 1.460 V and 0.5 mA is 1.695 /
 1.769 / 1.605 V at tt_27c / ss_0c / ff_70c (`limiter.knee_1u_v` and `knee_500u_v`). After a fast
 edge has pulled VOUT under the knee, the comparator takes 5 to 6 us to let it back up (within
-2 mV). The table of every corner and the versions tried are in `doc/design_notes.md` (Limiter, v26).
+2 mV; limiter alone fed from 8 kOhm and a 2.2 V step at tt_27c, ss_0c and ff_70c, schematic,
+scratch runs of the cell's deck recorded in `doc/design_notes.md`). The table of every corner and the versions tried are in `doc/design_notes.md` (Limiter, v26).
 
 **Cold start against the tuned sensitivity (433 MHz, available power).** The lowest available
 power from which the macro, every node at 0 V, reaches 1 V within 10 us was swept in 0.5 dB steps
