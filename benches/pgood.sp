@@ -1,4 +1,4 @@
-pgood: detector on a slow VOUT ramp from 0 to 1.95 V and back
+pgood: detector on a VOUT ramp from 0 to 1.95 V in 100 us and back
 .include ../cells/kanrex_pgood.spice
 .options num_threads=1
 

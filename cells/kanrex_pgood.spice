@@ -29,7 +29,7 @@ XS16 s15 VOUT GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218
 
 * hysteresis
 * Once PGOOD is high, XH1 joins XT2 and strengthens the PMOS side, which lowers the
-* falling trip by about 80 mV at tt.
+* falling trip by about 80 mV at tt on a 100 us ramp, and by about 25 mV on a 20 ms ramp.
 XH1 h GND t1 VOUT sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 as=5.8 ad=5.8 ps=42.32 pd=42.32
 XH2 x xb h VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 

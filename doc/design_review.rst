@@ -2,12 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
-worst corner. Each row gives the failing case, its severity, the fix now in the design and the
-bench or run that covers it. A second reading of the plan added the cold-start case (R2-1), and a
-review of the first whole circuit added R3-1 to R3-8, and the runs of the macro with its drawn
-blocks extracted added R4-1 to R4-4. A review of the drawn core and of the plan for the model and the
+worst corner. Each row gives the failing case, its severity, the fix now in the design and the bench
+or run that covers it. A second reading of the plan added the cold-start case (R2-1), and a review
+of the first whole circuit added R3-1 to R3-8, and the runs of the macro with its drawn blocks
+extracted added R4-1 to R4-4. A review of the drawn core and of the plan for the model and the
 datasheet added R5-1 to R5-9, and a review of the limiter and cold-start runs of the model landing
-added R6-1 to R6-6. A slow rise of the RF into the limiter's knee added R7-1.
+added R6-1 to R6-6. A slow rise of the RF into the limiter's knee added R7-1, and slower detector
+ramps and a source above 0 dBm available added R8-1.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +340,9 @@ added R6-1 to R6-6. A slow rise of the RF into the limiter's knee added R7-1.
      - Serious
      - Limiter v26: Miller capacitor and 1 MOhm on the shunt gate; fast path removed.
      - ``knee_loop`` at nine corners, ``knee_ramp``
+   * - R8-1
+     - On VOUT ramps of 2 ms or slower PGOOD's hysteresis is 16 to 32 mV; at +3 dBm available
+       XMPA2 sees 1.965 V.
+     - Minor
+     - Open; documents state the rows' 100 us ramp and 0 dBm available.
+     - ``pgood_hysteresis``, ``stress``; longer runs outside CI

@@ -278,7 +278,7 @@ def made_up_inputs(root):
     (run / "report.json").write_text('{"verdict": "OPEN"}')
     (run / "spec" / "table.md").write_text(
         "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-        "| VOUT at which PGOOD rises on the slow ramp | at most 0.95 | 0.93 | V | ss_0c | 0.74 | 0.93 | met on the schematic |\n")
+        "| VOUT at which PGOOD rises on a ramp from 0 to 1.95 V in 100 us; lower on slower ramps | at most 0.95 | 0.93 | V | ss_0c | 0.74 | 0.93 | met on the schematic |\n")
     values = "row,where,value,unit,netlist\n"
     for index, corner in enumerate(CORNERS):
         values += f"pgood_rise,{corner},{0.85 + 0.04 * index},V,schematic\n"

@@ -113,6 +113,21 @@ tt_27c, -4.28 and -4.32 dB at ss_0c, and -7.05 and -7.79 dB at ff_70c (433 and 9
 has no value there and gates nothing. s11 reads its figure from held runs on the load line (How the
 benches measure).
 
+The PGOOD rows are taken on the pgood bench's ramp from 0 to 1.95 V in 100 us and back, about
+20 mV/us. On slower ramps the rising threshold falls and the falling threshold rises, and the
+hysteresis fails the 50 mV row: 32 / 32 / 23 mV on a 2 ms ramp and 25 / 25 / 16 mV on a 20 ms ramp
+at tt_27c / ss_0c / ff_70c. On the 20 ms ramp PGOOD rises at 0.827 / 0.905 / 0.706 V and falls at
+0.802 / 0.881 / 0.690 V, within the 0.95 V and 0.6 V limits. These slower ramps are not in CI:
+`signoff sim` of the pgood bench with its ramp lengthened, schematic, cells of commit c10b66d.
+
+The stress row is taken from the clamp run at 0 dBm available, which delivers -2.87 dBm at 433 MHz,
+tt_27c. It does not hold up to 0 dBm delivered: at +3 dBm available (-0.62 dBm delivered), 433 MHz,
+tt_27c, the stage-2 PMOS XMPA2 of the extracted core sees 1.965 V between its gate (GPA2) and its
+RF-side terminal (P2), over the 1.95 V limit, with VOUT at 1.61 V. At 915 MHz the same source gives
+1.747 V at most. Above 0 dBm available nothing was run at ss_0c or ff_70c. These runs are not in CI:
+`signoff sim` of the clamp bench at tt_27c with `pav_dbm = 3`, and the clamp deck run in ngspice
+at 0 and +3 dBm to read the delivered power, cells of commit c10b66d.
+
 That CI run took 2765 s on this 8-core machine, and the run of f267a42, with the knee ramp's rise at
 30 points a period, 2724 s. Both are over the 45-minute aim by one to two minutes (ci_time in
 `signoff/pending`). The macro's spec runs add up to about 19,600 core-seconds, of which yield433
@@ -204,11 +219,11 @@ Other points a user should know:
 
 | Item | Value | Source |
 |---|---|---|
-| PGOOD rising / falling, tt_27c | 0.856 / 0.776 V | pgood bench, same CI run |
-| PGOOD rising / falling, ss_0c | 0.932 / 0.852 V | pgood bench, same CI run |
-| PGOOD rising / falling, ff_70c | 0.743 / 0.674 V | pgood bench, same CI run |
+| PGOOD rising / falling, 100 us ramp, tt_27c | 0.856 / 0.776 V | pgood bench, same CI run |
+| PGOOD rising / falling, 100 us ramp, ss_0c | 0.932 / 0.852 V | pgood bench, same CI run |
+| PGOOD rising / falling, 100 us ramp, ff_70c | 0.743 / 0.674 V | pgood bench, same CI run |
 | PGOOD rising threshold, 30 mismatch samples, tt_27c | sigma 1.6 mV | pgood_spread row, same CI run |
-| PGOOD thresholds at the six crossings | rising 0.736 to 0.932 V, falling 0.630 to 0.863 V | `signoff/kanrex_crossings.toml`, same CI run |
+| PGOOD thresholds at the six crossings, 100 us ramp | rising 0.736 to 0.932 V, falling 0.630 to 0.863 V | `signoff/kanrex_crossings.toml`, same CI run |
 | Rectifier core, drawn | 5651 um2, SIGNOFF PASS in `signoff/kanrex_rect.toml` | same CI run |
 | Bias network, drawn | 13486 um2, SIGNOFF PASS in `signoff/kanrex_vbias.toml` | same CI run |
 | BAND pin capacitance in the benches | 0.5 pF | `benches/fixture.inc` |

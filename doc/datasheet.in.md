@@ -46,6 +46,12 @@ Sources.
 | Delivered power at the RF pins | -25 to 0 dBm |
 | Source | 50 Ohm differential, matched by one inductor of Q 30 split over both legs |
 
+Device stress (the stress row, every MOS within 1.95 V) is taken at 0 dBm available, which
+delivers -2.87 dBm at 433 MHz, tt_27c. Near 0 dBm delivered a PMOS of the core goes past 1.95 V:
+at +3 dBm available (-0.62 dBm delivered), 433 MHz, tt_27c, the stage-2 PMOS XMPA2 of the
+extracted core sees 1.965 V from gate to RF-side terminal. These two figures come from runs of the
+clamp bench at cells of commit c10b66d, outside CI.
+
 Delivered power is the fundamental power into RFP and RFN, taken from transient pin voltages and
 currents over whole periods. PCE is the DC output power over that delivered power. Where a power
 is given as available, it is the source's available power, before the inductor and the mismatch.
@@ -99,8 +105,11 @@ stack, and above the knee it sinks what the rectifier can give.
 
 ### Power-good detector
 
-PGOOD rises and falls on a slow VOUT ramp from 0 to 1.95 V and back. The threshold is not
-trimmed, so it moves with the corners and with mismatch.
+The thresholds below are taken on a VOUT ramp from 0 to 1.95 V in 100 us and back. On slower
+ramps the rising threshold falls and the falling threshold rises, and the hysteresis fails the
+50 mV row: 25 mV at tt_27c on a 20 ms ramp (pgood bench with its ramp lengthened, schematic, cells
+of commit c10b66d, outside CI). The threshold is not trimmed, so it moves with the corners and
+with mismatch.
 
 ![PGOOD thresholds](plots/pgood.png)
 

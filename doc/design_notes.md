@@ -632,16 +632,16 @@ the 1.939 V of stress at tt_27c, 915 MHz. This bank is not in the macro.
 ## Power-good detector
 
 **The thresholds sat above the plan.** The first detector rose at 1.15 V and fell at 0.99 V at
-tt_27c (1.28 / 1.13 V at ss_0c, 0.94 / 0.76 V at ff_70c), so PGOOD was low at the 1 V point. Its trip
-was a PMOS and an NMOS diode in series against four long lvt PMOS with their gates at GND. Both
-thresholds of the stack and the lvt reference's own spread added up to 0.34 V over the corners,
-and the hysteresis added 0.15 to 0.18 V, so no shift could fit rise and fall between 0.95 V and
-0.6 V. The detector was rebuilt around a single threshold: two pfet_01v8 in series, gates at GND,
-against a long lvt sink with its gates at VOUT. The sink works in strong inversion, so the trip
-follows the PMOS threshold alone. Measured on the pgood bench (schematic), the rising threshold is
+tt_27c (1.28 / 1.13 V at ss_0c, 0.94 / 0.76 V at ff_70c), so PGOOD was low at the 1 V point. Its
+trip was a PMOS and an NMOS diode in series against four long lvt PMOS with their gates at GND. Both
+thresholds of the stack and the lvt reference's own spread added up to 0.34 V over the corners, and
+the hysteresis added 0.15 to 0.18 V, so no shift could fit rise and fall between 0.95 V and 0.6 V.
+The detector was rebuilt around a single threshold: two pfet_01v8 in series, gates at GND, against a
+long lvt sink with its gates at VOUT. The sink works in strong inversion, so the trip follows the
+PMOS threshold alone. Measured on the pgood bench's 100 us ramp (schematic), the rising threshold is
 0.856 / 0.932 / 0.743 V at tt_27c / ss_0c / ff_70c and the falling one 0.776 / 0.852 / 0.674 V, with
-65 to 106 mV of hysteresis over all nine corners of `make crossings`. Most of the 0.19 V spread is the
-PMOS threshold's temperature coefficient.
+65 to 106 mV of hysteresis over all nine corners of `make crossings`. Most of the 0.19 V spread is
+the PMOS threshold's temperature coefficient.
 
 **A two-device sink gave a soft and history-dependent trip.** A sink of one NMOS with its gate at
 VOUT over an NMOS diode tracked the PMOS threshold almost exactly (0.78 to 0.81 V over the three
