@@ -130,7 +130,8 @@ at 0 and +3 dBm to read the delivered power, cells of commit c10b66d.
 
 That CI run took 2765 s on this 8-core machine, and the run of f267a42, with the knee ramp's rise at
 30 points a period, 2724 s. Both are over the 45-minute aim by one to two minutes (ci_time in
-`signoff/pending`). The macro's spec runs add up to about 19,600 core-seconds, of which yield433
+`signoff/pending`). With the same benches, `.ci/run` took 2745 s on c10b66d, and 2597 s on
+667e573 and 2568 s on d1a3f02. The macro's spec runs add up to about 19,600 core-seconds, of which yield433
 takes about 5,000, the clamp runs 2,800, coldstart 2,500, pce433 2,100, s11 1,800, pinload 1,200,
 the model 1,000, kneeramp 530 and the loop bench 170. The run of bb0e65e, without kneeramp and with
 the loop bench at 1.9 V only, had taken 2256 s.
@@ -165,8 +166,8 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
   against the 1.95 V stress limit. That bank is to be replaced.
 - the model rows (above) and the model's fault. The model was fitted on limiter v13 and has not
   been refitted on v25 or v26.
-- ci_time: `.ci/run` takes 2724 to 2765 s on this machine, one to two minutes over the 45-minute
-  aim (below).
+- ci_time: `.ci/run` has taken 2568 to 2765 s on this machine, from two minutes under to one minute
+  over the 45-minute aim (below).
 - the datasheet, which `make datasheet` writes from a CI run's signoff folder, not yet made from a
   CI run of this commit.
 
@@ -190,7 +191,8 @@ The VOUT at which the limiter alone sinks 1 uA is 1.605 / 1.714 / 1.460 V and 0.
 1.769 / 1.605 V at tt_27c / ss_0c / ff_70c (`limiter.knee_1u_v` and `knee_500u_v`). After a fast
 edge has pulled VOUT under the knee, the comparator takes 5 to 6 us to let it back up (within
 2 mV; limiter alone fed from 8 kOhm and a 2.2 V step at tt_27c, ss_0c and ff_70c, schematic,
-scratch runs of the cell's deck recorded in `doc/design_notes.md`). The table of every corner and the versions tried are in `doc/design_notes.md` (Limiter, v26).
+scratch runs of the cell's deck recorded in `doc/design_notes.md`). The table of every corner and
+the versions tried are in `doc/design_notes.md` (Limiter, v26).
 
 **Cold start against the tuned sensitivity (433 MHz, available power).** The lowest available
 power from which the macro, every node at 0 V, reaches 1 V within 10 us was swept in 0.5 dB steps

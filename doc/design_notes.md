@@ -53,6 +53,13 @@ current there settles at 10.5 uA. The slower cell was still at 13.7 uA and falli
 the cost in sensitivity is estimated, not measured, at about 0.5 dB. A 100 fF hold
 with 32 fF couplings settled as fast.
 
+**Stress above 0 dBm available.** The stress row's clamp run is at 0 dBm available, -2.87 dBm
+delivered at 433 MHz, tt_27c. At +3 dBm available (-0.62 dBm delivered) the stage-2 PMOS XMPA2 of
+the extracted core sees 1.965 V from its gate (GPA2) to P2, over the 1.95 V limit, with VOUT at
+1.61 V; 915 MHz gave 1.747 V (clamp bench, cells of commit c10b66d, outside CI, tt_27c only). The
+cause was not looked into, and nothing in the core is changed; the documents state the 0 dBm
+available of the row.
+
 **VOUT crawled at 0 dBm.** From 0 V at 0 dBm available into 1 MOhm, VOUT was only 0.85 V after
 1.25 us and 1.01 V after 4 us, and the core's efficiency was 16% at -9.7 dBm delivered. The reference
 offset grew with swing (NREF 0.49 V above its rail, PREF 0.57 V below at 0 dBm), so with about 0.3 V
@@ -642,6 +649,15 @@ PMOS threshold alone. Measured on the pgood bench's 100 us ramp (schematic), the
 0.856 / 0.932 / 0.743 V at tt_27c / ss_0c / ff_70c and the falling one 0.776 / 0.852 / 0.674 V, with
 65 to 106 mV of hysteresis over all nine corners of `make crossings`. Most of the 0.19 V spread is
 the PMOS threshold's temperature coefficient.
+
+**The hysteresis shrinks on slow ramps.** On the pgood bench's 100 us ramp the hysteresis is 69 to
+81 mV at the CI corners, but the same deck with the ramp lengthened gave 32 / 32 / 23 mV on a 2 ms
+ramp and 25 / 25 / 16 mV on a 20 ms ramp at tt_27c / ss_0c / ff_70c (schematic, cells of commit
+c10b66d, outside CI), under the 50 mV of pgood_hysteresis. The figures converge between 2 and
+20 ms, which suggests the static hysteresis is near 25 mV and the rest of the 80 mV is the
+detector's lag on the fast ramp; this was not probed further. The rising and falling thresholds
+stay within their limits. No fix is in the detector yet: the rows and documents state their
+100 us ramp.
 
 **A two-device sink gave a soft and history-dependent trip.** A sink of one NMOS with its gate at
 VOUT over an NMOS diode tracked the PMOS threshold almost exactly (0.78 to 0.81 V over the three
