@@ -1,4 +1,4 @@
-limiter: the limiter alone, its DC window, a slow ramp and a fast edge
+limiter: the limiter alone, its DC window, a slow ramp and a fast edge from 0 V and from 1.3 V
 .include ../cells/kanrex_limiter.spice
 .options num_threads=1
 
@@ -17,6 +17,14 @@ Redge edge vedge 8k
 Cedge vedge 0 20p
 Rload vedge 0 1meg
 
+* the same source held at 1.3 V, where the limiter settles in DC before the run, then stepped to
+* 3.2 V in 10 ns at 1 us
+Xedgedc vedgedc 0 kanrex_limiter
+Vedgedc edgedc 0 pwl(0 1.3 1u 1.3 1.01u 3.2)
+Redgedc edgedc vedgedc 8k
+Cedgedc vedgedc 0 20p
+Rloaddc vedgedc 0 1meg
+
 .control
 * a measure that fails leaves its vector as it was, so each starts below any real answer
 let low = -1
@@ -24,6 +32,7 @@ let knee_1u = -1
 let knee_500u = -1
 let ramp = -1
 let edge = -1
+let edgedc = -1
 
 dc Vdc 0 2.2 0.005
 let sunk = -i(vdc)
@@ -34,6 +43,7 @@ tran 1n 12u 0 5n
 let ramp_sunk = -i(vramp)
 meas tran ramp max ramp_sunk from=0 to=12u
 meas tran edge max v(vedge) from=0 to=12u
+meas tran edgedc max v(vedgedc) from=0 to=12u
 
 if low ge 0
   let low_ua = low * 1e6
@@ -51,6 +61,9 @@ if ramp ge 0
 end
 if edge ge 0
   echo "edge_v = $&edge"
+end
+if edgedc ge 0
+  echo "edge_dc_v = $&edgedc"
 end
 .endc
 .end
