@@ -5,12 +5,13 @@ clamp: peak VOUT and device stress from 0 V at 0 dBm available into 1 MOhm, then
 .param freq = {band > 0.5 ? 915e6 : 433e6}
 .param pav_dbm = 0 rload = 1e6
 .param step_ua = 25
-* the step once the clamp has settled: at ff_70c, 433 MHz, VOUT still creeps 3 mV at 8 us
-.param step_time_low = 11u step_stop_low = 15u step_time_high = 7u step_stop_high = 11u
+* the step once the clamp has settled: at ff_70c, 433 MHz, VOUT still creeps 3 mV at 8 us, and at
+* 915 MHz the limiter's start-up kick leaves VOUT still 3 to 5 mV from settled at 7 us
+.param step_time_low = 11u step_stop_low = 15u step_time_high = 9u step_stop_high = 13u
 .param step_time = {band > 0.5 ? step_time_high : step_time_low}
 .param step_stop = {band > 0.5 ? step_stop_high : step_stop_low}
 * the run stops after this many time points and the post then fails it: 30 points a period over
-* step_stop_high at 915 MHz are 301,950 and over step_stop_low at 433 MHz 194,850
+* step_stop_high at 915 MHz are 356,850 and over step_stop_low at 433 MHz 194,850
 .param max_points = 400000
 .csparam max_points = {max_points}
 

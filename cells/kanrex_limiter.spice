@@ -38,11 +38,25 @@ XP4 sg n1 VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=12.5 l=0.5 nf=25 as=3.625 ad=3
 * The comparator runs on a ten-thousandth of the shunt current, so n1 and sg are two slow poles
 * that fall with it, and near the knee they sat under the crossover that the 20 pF output sets.
 * XCM splits them: n1 becomes the dominant pole and sg moves out to gm(XP4) / C(sg). XRsg keeps
-* 1 uS on sg where the shunt starts to conduct, which costs XP4 0.45 uA before the shunt turns on.
+* 1.3 uS on sg where the shunt starts to conduct, which costs XP4 0.6 uA before the shunt turns on.
 * XCM also sets how fast the comparator recovers once a fast edge has pulled VOUT under the knee:
 * 0.4 pF gave more margin but took 8 to 10 us, 0.2 pF takes 5 to 6 us.
 XCM n1 sg sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF
-XRsg sg GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=136 $ 1 MOhm
+XRsg sg GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=102 $ 750 kOhm; 1 MOhm left no room under limiter_ramp for XK's leakage
+
+* kick on a fast rise
+* Below the knee the reference lifts n1 toward VOUT, and on a fast rise the stack copy alone takes
+* n1 back down too slowly, so the shunt came on too late when the RF returned after a gap. A rise
+* faster than about 1.5 V/us (XRk with XCk against XK's threshold) turns XK on, which pulls n1
+* down through XFL and turns XP4 fully on; XKX ends the kick once the shunt gate is up. A ramp at
+* 0.1 V/us lifts kb by only 30 mV.
+XCk VOUT kb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.39 pF, ten times XK's gate, so kb follows a fast rise
+XRk kb GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=102 $ 750 kOhm, 0.3 us with XCk
+* XK's body is tied to its gate (an isolated p-well in deep n-well), so its threshold falls as kb
+* rises: the kick comes about 30 mV of VOUT sooner than with its body at GND.
+XK z kb GND kb sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ lvt, on after about 0.4 V of rise
+XFL n1 n1 z GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps n1 above about 0.4 V; no kick while n1 is that low, as early in a cold start
+XKX kb sg GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ resets kb once sg is up
 
 * shunt mirror
 XN2 sg sg GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -54,4 +68,6 @@ Cwiretap tap GND 2f
 Cwiren1 n1 GND 3f
 Cwiresg sg GND 5f
 Cwirerd rd GND 2f
+Cwirekb kb GND 2f
+Cwirez z GND 1f
 .ends

@@ -8,7 +8,7 @@ of the first whole circuit added R3-1 to R3-8, and the runs of the macro with it
 extracted added R4-1 to R4-4. A review of the drawn core and of the plan for the model and the
 datasheet added R5-1 to R5-9, and a review of the limiter and cold-start runs of the model landing
 added R6-1 to R6-6. A slow rise of the RF into the limiter's knee added R7-1, and slower detector
-ramps and a source above 0 dBm available added R8-1.
+ramps and a source above 0 dBm available added R8-1, and the RF returning after a gap added R8-2.
 
 .. list-table::
    :header-rows: 1
@@ -346,3 +346,9 @@ ramps and a source above 0 dBm available added R8-1.
      - Minor
      - Open; documents state the rows' 100 us ramp and 0 dBm available.
      - ``pgood_hysteresis``, ``stress``; longer runs outside CI
+   * - R8-2
+     - When the RF returns after a 2 or 5 us gap VOUT peaks at 1.96 to 2.13 V at ss_0c: the
+       comparator's Miller node slews too slowly.
+     - Serious
+     - Open; the attempts are in ``doc/design_notes.md``.
+     - ``rf_gap``, ``limiter_edge_dc``

@@ -97,7 +97,10 @@ analysis. VOUT is held at 1 V by a source, so the core sees the load of the 1 V 
 ### Limiter
 
 The limiter is a shunt from VOUT to GND. Below the knee it draws only the current of its sense
-stack, and above the knee it sinks what the rectifier can give.
+stack, and above the knee it sinks what the rectifier can give. It does not yet hold VOUT under
+1.95 V when the RF returns after a gap: at 0 dBm available into 1 MOhm || 20 pF, ss_0c, VOUT
+peaks at 1.957 V after a 2 us gap and 2.125 V after a 5 us gap (915 MHz; gap bench, extracted core
+and bias network), because the limiter's comparator turns the shunt back on too slowly.
 
 ![Limiter current against VOUT](plots/limiter_iv.png)
 

@@ -450,6 +450,52 @@ and coldstart 1.33 V or more at both bands. With 0.2 pF, in the CI run of f267a4
 comparator's recovery once the ramp ends, with no swing. The other figures of the cell as built are
 those of the CI run in the README.
 
+### v26 after an RF gap: not mended
+
+**VOUT passes 1.95 V when the RF returns after a gap.** The gap bench (`benches/gap.sp`: the clamp
+run's source and load, every node from 0 V, the RF off at 5 us and back after 2 or 5 us with 10 ns
+edges) gives at ss_0c, extracted core and bias network (`signoff sim signoff/kanrex.toml gap
+--corner ss_0c`): 1.937 / 2.070 V at 433 MHz and 1.957 / 2.125 V at 915 MHz after 2 / 5 us.
+Fed from 8 kOhm, the limiter alone stepped from its DC state at 1.3 V to 3.2 V reaches 2.636 /
+2.744 / 2.488 V at tt_27c / ss_0c / ff_70c (limiter bench, schematic), against 1.649 / 1.745 /
+1.539 V from 0 V. Both rows stand on the pending list.
+
+**Cause.** A direct ngspice run of the gap deck with probes on the limiter (433 MHz, ss_0c, 2 us
+gap; peak 1.924 V against 1.937 V from `signoff sim`, whose start-up file also sets
+ngbehavior=hsa) shows two parts. In the gap the comparator stays in its active region (VOUT less n1
+0.86 to 0.92 V) and the shunt gate sg falls only from 0.67 to 0.16 V in 2 us, so the shunt drains
+VOUT from 1.72 to 1.33 V. When the RF returns, n1 follows VOUT and sg follows n1 through the
+0.2 pF Miller capacitor, at about 0.8 V per volt of VOUT, and the shunt takes the rectifier's
+surplus only once sg is near 0.6 V, at 1.92 V. Below the knee the reference lifts n1 toward VOUT
+(after 5 us, and in DC at 1.3 V where n1 sits 9 mV below VOUT), and n1 must first come about 1 V
+down, pulled only by the stack copy's fraction of a microamp. From 0 V n1 starts low, which is why
+the rows that start from 0 V hold.
+
+**What was tried**, on scratch copies of the cell: the limiter bench at tt_27c, ss_0c and ff_70c,
+and at ff_70c_high where limiter_ramp has least room (0.910 uA now); loop and gap benches where
+named. "edge from 1.3 V" is tt_27c / ss_0c / ff_70c.
+
+| Attempt | Result |
+|---|---|
+| 0.05 to 0.4 pF from VOUT to sg | edge from 1.3 V 2.43 to 2.74 V: sg's own 0.4 pF and the Miller capacitor divide the step |
+| 0.8, 1.6 and 3.2 pF from VOUT to sg | edge 2.46, 2.34 and 2.22 V at tt_27c; limiter_ramp 0.69, 0.83 and 1.30 uA at ff_70c |
+| 0.25 to 1 MOhm in series with the Miller capacitor | edge 2.40 to 2.56 V at tt_27c; knee_loop 42.2 deg at ss_0c with 1 MOhm |
+| the stack copy's gate lifted by a high-pass of VOUT | limiter_ramp 4.9 to 2000 uA: below the knee the reference exceeds the stack copy by a small ratio |
+| an lvt NMOS on n1 whose gate is a high-pass of VOUT (0.8 pF, 1 MOhm) | edge 1.95 / 2.00 / 1.89 V; in the macro it fires at start-up, holds n1 at 0 V and leaves VOUT near 1.0 V for more than 2 us (gap runs at ss_0c: VOUT at most 1.13 V before the gap) |
+| the same, its gate biased from a copy of the reference | edge 1.69 to 1.75 V, but the high-pass current flows into the bias diode: limiter_ramp 660 to 5800 uA |
+| a second shunt mirrored 100 times from a diode fed by 2 pF, with a 500 kOhm threshold | edge 2.25 to 2.40 V; gap at ss_0c, 433 MHz: 1.937 / 2.058 V, because the diode node must first rise by its threshold |
+| an lvt kick pulling a PMOS that drives sg | edge 2.02 to 2.33 V: sg's rise lifts n1 through the Miller capacitor and the comparator lags further |
+| the kick in series with a copy of the stack | edge 1.94 to 2.35 V |
+| a PMOS diode biased by a stack copy, fed by a capacitor and mirrored into sg | limiter_low 0.202 uA at ff_70c, edge 1.97 to 2.42 V |
+| the reference fed into n1 through a wide hvt diode, so that n1 cannot rise to VOUT | limiter_low up to 78 uA at ff_70c and the 1 uA knee 0.3 to 0.45 V lower |
+| the lvt kick through an lvt diode, so that n1 stays above about 0.4 V, with the kick's gate reset by sg | edge 1.93 / 1.99 / 1.88 V; gap at ss_0c 1.903 / 1.814 V (433 MHz, 2 / 5 us) and 1.926 V (915 MHz, 2 us), but limiter_ramp 1.415 uA at ff_70c_high, and after the start-up kick VOUT recovers from 1.38 V at about 0.12 V/us (433 MHz, ss_0c, with a 4 um reset device) |
+| the same with 0.39 pF and 1.5 MOhm, and 660 kOhm in place of the 1 MOhm on sg | limiter_ramp 0.904 uA at ff_70c_high, knee_loop 56.2 to 62.0 deg (tt_27c, ss_0c, ff_70c, ff_0c), edge 2.08 V at ss_0c; gap at ss_0c, 915 MHz, 2 us: 1.957 V, unchanged |
+
+A kick without a bias fires only once VOUT has risen by its threshold (0.45 to 0.6 V at ss_0c),
+too late for the 2 us gap; a biased one draws from the nanoamp currents that keep the comparator
+off below the knee, and fails limiter_ramp. No attempt met rf_gap at ss_0c and kept limiter_ramp
+at ff_70c_high, so the cell is still v26.
+
 ## Bank and VG pump
 
 **The pump stalled at 0.33 V (ss_0c) and 0.03 V (tt_27c).** nfet_03v3_nvt at L = 0.5 um has its
