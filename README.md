@@ -46,11 +46,39 @@ on commit 2d5a5a5, not from a CI run.
 
 | Row | Limit | tt_27c | ss_0c | ff_70c |
 |---|---|---|---|---|
-| model_agree (dB) | <= 1 | 0.49 | no value | 0.41 |
-| model_span (dB) | >= 8 (tt_27c) | 6.68 | no value | 5.20 (not judged) |
-| model_vout_error (mV) | <= 50 | 74.4 | no value | 55.6 |
-| 1 V sensitivity at 433 MHz, model / transistors (dBm) | | -14.84 / -15.20 | | -14.46 / -14.87 |
-| 1 V sensitivity at 915 MHz, model / transistors (dBm) | | -15.71 / -16.20 | | -15.05 / -15.38 |
+| main_tt | >= 1 V | 1.375 |  |  |
+| main | >= 1 V | 1.375 | 1.377 | 1.25 |
+| sens433 | <= -13 dBm | -15.17 | -14.91 | -14.84 |
+| sens915 | <= -11 dBm | -16.16 | -16.31 | -15.34 |
+| pce433 | >= 40 % | 37.71 | 38.43 | 32.15 |
+| yield433 | >= 1 V |  | 1.518 |  |
+| clamp | <= 1.95 V | 1.64 | 1.74 | 1.51 |
+| ilim | <= 0.2 uA | 0.0736 | 0.04546 | 0.124 |
+| iq | <= 0.5 uA | 0.222 |  |  |
+| clamp_loop | >= 45 deg | 82.45 | 80.03 | 84.11 |
+| coldstart | >= 1 V | 1.47 | 1.339 | 1.335 |
+| pgood_start | >= 1 | 1 | 1 | 1 |
+| model_span | >= 8 dB | 7.06 |  |  |
+| model_agree | <= 1 dB |  |  |  |
+| s11 | <= -10 dB (stretch) |  |  |  |
+| pce60 | >= 60 % (stretch) | 37.71 |  |  |
+| stress | <= 1.95 V | 1.798 | 1.82 | 1.651 |
+| rf_gap | <= 1.95 V | 1.783 | 1.909 | 1.609 |
+| clamp_step | <= 0.236 |  |  |  |
+| knee_loop | >= 45 deg | 57.33 | 56.98 | 60.34 |
+| knee_ramp | <= 10 mV | 2.569 |  |  |
+| bank_share433 | <= 25 % | 46.72 | 46.36 | 44.96 |
+| bank_share915 | <= 10 % | 33.15 | 27.83 | 40.91 |
+| pin_loss | <= 2.5 dB | 2.736 | 3.661 | 2.188 |
+| limiter_low | <= 0.2 uA | 0.0736 | 0.04546 | 0.124 |
+| limiter_ramp | <= 1 uA | 0.4573 | 0.3297 | 0.6795 |
+| limiter_edge | <= 1.95 V | 1.66 | 1.75 | 1.552 |
+| limiter_edge_dc | <= 1.95 V | 1.915 | 1.974 | 1.857 |
+| pgood_rise | <= 0.95 V | 0.8559 | 0.9323 | 0.743 |
+| pgood_fall | >= 0.6 V | 0.7762 | 0.8516 | 0.674 |
+| pgood_hysteresis | >= 0.05 V | 0.07964 | 0.08072 | 0.06898 |
+| pgood_spread | <= 0.02 V | 0.001646 |  |  |
+| model_vout_error | <= 50 mV |  |  |  |
 
 At ss_0c the bench stops without a figure, because its 0.6 V fit runs are still drifting after
 four continuations. model_span misses because of the transistors, not the fit: on the 100 kOhm
@@ -63,14 +91,14 @@ the pending list.
 ### Transistors
 
 
-Every figure below comes from the CI run of `make test` on commit c35f070, on a clean clone with an
+Every figure below comes from the CI run of `make test` on commit eb68d5e, on a clean clone with an
 empty HOME (`signoff run signoff/kanrex.toml`, verdict SIGNOFF OPEN: every failing row is on the
 pending list). The rectifier core and the bias network are drawn and **extracted** (capacitance
 only), while the bank, the limiter and the detector are schematic with estimated wire loads, so
 signoff's "met on the schematic" covers rows whose core was extracted. Each cell is the worst value
 at that corner, over both bands where a row has them and over all 30 mismatch samples for
 yield433. The table was printed by `python3 doc/results_table.py` from that run's
-`spec/values.csv`. The model rows have no value at ss_0c and ff_70c, and model_span reads 7.02 dB
+`spec/values.csv`. The model rows have no value at ss_0c and ff_70c, and model_span reads 7.06 dB
 at tt_27c, from a model fitted before limiter v25 was built.
 
 | Row | Limit | tt_27c | ss_0c | ff_70c |
@@ -120,6 +148,12 @@ at tt_27c / ss_0c / ff_70c. On the 20 ms ramp PGOOD rises at 0.827 / 0.905 / 0.7
 0.802 / 0.881 / 0.690 V, within the 0.95 V and 0.6 V limits. These slower ramps are not in CI:
 `signoff sim` of the pgood bench with its ramp lengthened, schematic, cells of commit c10b66d.
 
+The rf_gap row comes from the gap bench: the clamp run's source and load, every node from 0 V, the
+RF off at 5 us, once VOUT has clamped, and back after 2 or 5 us with 10 ns edges; it reads the peak
+of VOUT within 1 us of the return. Its worst case is 1.909 V at ss_0c, 915 MHz, after the 2 us gap
+(1.893 V at 433 MHz). With limiter v26 the same row read 1.937 / 2.070 V at 433 MHz and 1.957 /
+2.125 V at 915 MHz at ss_0c after 2 / 5 us (CI run of aa4d0bc).
+
 The stress row is taken from the clamp run at 0 dBm available, which delivers -2.87 dBm at 433 MHz,
 tt_27c. It does not hold up to 0 dBm delivered: at +3 dBm available (-0.62 dBm delivered), 433 MHz,
 tt_27c, the stage-2 PMOS XMPA2 of the extracted core sees 1.965 V between its gate (GPA2) and its
@@ -128,13 +162,14 @@ RF-side terminal (P2), over the 1.95 V limit, with VOUT at 1.61 V. At 915 MHz th
 `signoff sim` of the clamp bench at tt_27c with `pav_dbm = 3`, and the clamp deck run in ngspice
 at 0 and +3 dBm to read the delivered power, cells of commit c10b66d.
 
-That CI run took 2765 s on this 8-core machine, and the run of f267a42, with the knee ramp's rise at
-30 points a period, 2724 s. Both are over the 45-minute aim by one to two minutes (ci_time in
-`signoff/pending`). With the same benches, `.ci/run` took 2745 s on c10b66d, and 2597 s on
-667e573 and 2568 s on d1a3f02. The macro's spec runs add up to about 19,600 core-seconds, of which yield433
-takes about 5,000, the clamp runs 2,800, coldstart 2,500, pce433 2,100, s11 1,800, pinload 1,200,
-the model 1,000, kneeramp 530 and the loop bench 170. The run of bb0e65e, without kneeramp and with
-the loop bench at 1.9 V only, had taken 2256 s.
+That CI run took 3537 s on this 8-core machine, and the run of aa4d0bc, which added the gap bench
+to limiter v26, 3258 s; light limiter runs of the design work shared the machine during part of
+both. Both are over the 45-minute aim by 9 to 14 minutes (ci_time in `signoff/pending`). Before the
+gap bench `.ci/run` took 2568 to 2765 s (d1a3f02, 667e573, c10b66d, c35f070, f267a42). The gap
+runs took 3,600 and 4,100 core-seconds in those two runs (twelve runs of 160 to 530 s), and the
+915 MHz clamp runs grew from 11 to 13 us when their step moved from 7 to 9 us. Of the rest,
+yield433 takes about 5,000 core-seconds, the clamp runs 3,000, coldstart 2,500, pce433 2,100,
+s11 1,800, pinload 1,200, the model 1,000, kneeramp 530 and the loop bench 170.
 
 The knee_ramp figure at tt_27c is a steady fall of the ten-period means over the judged 4 us, the
 comparator's recovery once the ramp ends, with no swing.
@@ -155,44 +190,51 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
 - bank_share433, bank_share915 and pin_loss: the first-cut bank takes 45 to 47% (433 MHz) and 28 to
   41% (915 MHz) of the delivered power against 25 and 10%, and the match loses up to 3.66 dB
   (ss_0c, 915 MHz) against 2.5 dB, with the drawn bias network's 263 fF a pin against 120 fF.
-- clamp_step: with limiter v26 the step is judged at no CI corner. At 915 MHz VOUT is still about
-  0.5 mV from settled at the step, because the compensated comparator takes 5 to 6 us to recover
-  from the start-up edge, and at 433 MHz it is still 1.1 to 1.5 mV from settled 4 us after the step
-  (tt_27c, ss_0c), against the 0.2 mV the step judge needs. At ff_70c, 433 MHz, VOUT sits below the
-  limiter's knee at 0 dBm. With v25 the step moved VOUT by only 3 to 10 mV, under the 20 mV the
-  judge needs.
+- clamp_step: with limiter v27 the step is judged at no CI corner. At 915 MHz VOUT is still 0.32 to
+  0.63 mV from settled at the 9 us step, at 433 MHz it is 0.21 mV from settled before the step at
+  tt_27c and 1.03 mV at the end of the run at ss_0c, against the 0.2 mV the step judge needs; the
+  compensated comparator recovers slowly from the start-up, where the limiter's kick also fires. At
+  ff_70c, 433 MHz, VOUT sits below the limiter's knee at 0 dBm and the step pulls it from 1.286 to
+  1.080 V. With v25 the step moved VOUT by only 3 to 10 mV, under the 20 mV the judge needs.
+- limiter_edge_dc: the limiter alone, fed through 8 kOhm from a source stepping from 1.3 V to 3.2 V
+  in 10 ns, lets VOUT reach 1.974 V at ss_0c and 1.982 V at ss_0c_low against 1.95 V (schematic),
+  because VOUT is near 1.7 V before the kick turns on. The macro's rf_gap row holds.
 - bank_pump_stress: at sf_27c (a crossing, `make crossings`) the first-cut bank's VG pump and clamp
   devices see 2.146 V in the clamp run, and 2.048 V after an RF gap at ss_0c (`make clamp-modes`),
   against the 1.95 V stress limit. That bank is to be replaced.
 - the model rows (above) and the model's fault. The model was fitted on limiter v13 and has not
-  been refitted on v25 or v26.
-- ci_time: `.ci/run` has taken 2568 to 2765 s on this machine, from two minutes under to one minute
-  over the 45-minute aim (below).
+  been refitted on v25, v26 or v27.
+- ci_time: `.ci/run` took 3258 s (aa4d0bc) and 3537 s (eb68d5e) on this machine since the gap bench
+  was added, 9 to 14 minutes over the 45-minute aim (below).
 - the datasheet, which `make datasheet` writes from a CI run's signoff folder, not yet made from a
   CI run of this commit.
 
-**Limiter v26.** The shunt limiter compares its two-diode NMOS stack against a chain of
+**Limiter v27.** The shunt limiter compares its two-diode NMOS stack against a chain of
 thick-oxide NMOS through a one-unit PMOS mirror a side, and a mirror gain of about 10,000 drives the
 shunt. The comparator is compensated on its own: 0.2 pF from the mirror node to the shunt gate
-splits its two slow poles, and 1 MOhm from the shunt gate to GND keeps them apart where the shunt
-starts to conduct. There is no feedforward path. Measured on the limiter alone (`benches/limiter.sp`
-and the loop bench, schematic) by `signoff sim` at the nine corners, with the cell as committed:
+splits its two slow poles, and 750 kOhm from the shunt gate to GND keeps them apart where the shunt
+starts to conduct. A rise of VOUT faster than about 1.5 V/us (a 0.3 us high-pass of VOUT against an
+lvt NMOS's threshold) pulls the mirror node down, so the shunt turns on whatever state the
+comparator was left in below the knee, as when the RF returns after a gap. Measured on the limiter
+alone (`benches/limiter.sp`, the loop and ilim benches, schematic) by `signoff sim` at the nine
+corners, with the cell as committed:
 
 | Row | Limit | Worst of nine corners | Where |
 |---|---|---|---|
-| knee_loop (1.40 to 1.80 V, current feed, 1 MOhm \|\| 20 pF) | 45 deg or more | 50.9 deg | ff_0c |
-| clamp_loop (1.9 V) | 45 deg or more | 79.2 deg | fs_27c |
+| knee_loop (1.40 to 1.80 V, current feed, 1 MOhm \|\| 20 pF) | 45 deg or more | 54.6 deg | ff_0c |
+| clamp_loop (1.9 V) | 45 deg or more | 78.5 deg | fs_27c |
 | limiter_low (largest DC current, 0 to 1.3 V) | 0.2 uA or less | 0.124 uA | ff_70c, ff_70c_high |
-| limiter_ramp (0 to 1.2 V at 0.1 V/us) | 1 uA or less | 0.91 uA | ff_70c_high |
-| limiter_edge (8 kOhm, 20 pF, 1 MOhm, 3.2 V step) | 1.95 V or less | 1.780 V | ss_0c_low |
+| limiter_ramp (0 to 1.2 V at 0.1 V/us) | 1 uA or less | 0.952 uA | ff_70c_high |
+| limiter_edge (8 kOhm, 20 pF, 1 MOhm, 3.2 V step) | 1.95 V or less | 1.769 V | fs_27c |
+| limiter_edge_dc (the same step from 1.3 V) | 1.95 V or less | 1.982 V, **not met** | ss_0c_low |
 | ilim | 0.2 uA or less | 0.124 uA | ff_70c, ff_70c_high |
 
-The VOUT at which the limiter alone sinks 1 uA is 1.605 / 1.714 / 1.460 V and 0.5 mA is 1.695 /
-1.769 / 1.605 V at tt_27c / ss_0c / ff_70c (`limiter.knee_1u_v` and `knee_500u_v`). After a fast
-edge has pulled VOUT under the knee, the comparator takes 5 to 6 us to let it back up (within
-2 mV; limiter alone fed from 8 kOhm and a 2.2 V step at tt_27c, ss_0c and ff_70c, schematic,
-scratch runs of the cell's deck recorded in `doc/design_notes.md`). The table of every corner and
-the versions tried are in `doc/design_notes.md` (Limiter, v26).
+limiter_edge_dc fails at ss_0c (1.974 V) and ss_0c_low (1.982 V) and holds at the other seven
+corners: its source rises at about 12 V/us, and VOUT is near 1.7 V before the kick turns on. The
+VOUT at which the limiter alone sinks 1 uA is 1.611 / 1.719 / 1.466 V and 0.5 mA is 1.706 / 1.780 /
+1.617 V at tt_27c / ss_0c / ff_70c (`limiter.knee_1u_v` and `knee_500u_v`). At 0 dBm the kick also
+fires during start-up, and VOUT then creeps to the clamp level in about 4 us. The table of every
+corner and the versions tried are in `doc/design_notes.md` (Limiter, v26 and v27).
 
 **Cold start against the tuned sensitivity (433 MHz, available power).** The lowest available
 power from which the macro, every node at 0 V, reaches 1 V within 10 us was swept in 0.5 dB steps
@@ -206,16 +248,17 @@ sens433 bench's available power at the same corners:
 | ff_70c | -12.0 dBm | -12.62 dBm | 0.62 dB |
 
 The aim of 1 dB or less between them is met at all three corners (with limiter v13 the gaps were
-2.2, 3.3 and 1.1 dB). The sweep was not rerun with limiter v26.
+2.2, 3.3 and 1.1 dB). The sweep was not rerun with limiter v26 or v27.
 
 Crossings: `make crossings` ran the limiter, ilim, loop, iq, pgood, main, coldstart and clamp
 benches of the macro and each drawn block's own row at the six crossings, with limiter v25 and the
 cells of commit baaec76 (rectifier core and bias network extracted, the other blocks schematic); the
 table is in `doc/design_notes.md`. main, coldstart, clamp and the limiter's DC window, edge and loop
 held at all six, clamp_step had one value (0.280 at ss_70c, 433 MHz), and the stress row missed at
-sf_27c (2.146 V in the bank's VG pump). The macro's benches have not been run at the crossings with
-limiter v26; the limiter's own rows at the crossings are in `signoff/kanrex_crossings.toml`, run in
-CI. Not run: per-block mismatch of the bank and the limiter.
+sf_27c (2.146 V in the bank's VG pump). The macro's benches have not been run at the crossings
+with limiter v26 or v27; the limiter's own rows at the crossings are in
+`signoff/kanrex_crossings.toml`, run in CI. Not run: per-block mismatch of the bank and the
+limiter.
 
 Other points a user should know:
 

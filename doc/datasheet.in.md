@@ -97,10 +97,11 @@ analysis. VOUT is held at 1 V by a source, so the core sees the load of the 1 V 
 ### Limiter
 
 The limiter is a shunt from VOUT to GND. Below the knee it draws only the current of its sense
-stack, and above the knee it sinks what the rectifier can give. It does not yet hold VOUT under
-1.95 V when the RF returns after a gap: at 0 dBm available into 1 MOhm || 20 pF, ss_0c, VOUT
-peaks at 1.957 V after a 2 us gap and 2.125 V after a 5 us gap (915 MHz; gap bench, extracted core
-and bias network), because the limiter's comparator turns the shunt back on too slowly.
+stack, and above the knee it sinks what the rectifier can give. A rise of VOUT faster than about
+1.5 V/us makes its comparator turn the shunt on at once, so VOUT stays under 1.95 V when the RF returns after a gap
+(rf_gap). Fed on its own through 8 kOhm from a source stepping from 1.3 V to 3.2 V in 10 ns, about
+12 V/us, the limiter lets VOUT reach 1.974 V at ss_0c, over the 1.95 V limit (limiter_edge_dc,
+schematic).
 
 ![Limiter current against VOUT](plots/limiter_iv.png)
 

@@ -400,7 +400,7 @@ feedforward, its switch and the enable (tap copy divider, XMF, XPU, XI, XEN, XFB
 The resistor takes 0.45 uA from XP4 before the shunt turns on, which moves the knees up by 25 to
 30 mV, and it also drains what a slow VOUT ramp couples into sg, so limiter_ramp is now met.
 
-The limiter alone (schematic, `signoff sim` of loop, ilim and limiter at the nine corners):
+The limiter alone (schematic, `signoff sim` of loop, ilim and limiter at the nine corners; ilim equals limiter_low at each):
 
 | Corner | knee_loop (deg) | clamp_loop (deg) | ilim (uA) | limiter_ramp (uA) | limiter_edge (V) | V at 1 uA / 0.5 mA (V) |
 |---|---|---|---|---|---|---|
@@ -450,7 +450,7 @@ and coldstart 1.33 V or more at both bands. With 0.2 pF, in the CI run of f267a4
 comparator's recovery once the ramp ends, with no swing. The other figures of the cell as built are
 those of the CI run in the README.
 
-### v26 after an RF gap: not mended
+### v27: a kick on a fast rise
 
 **VOUT passes 1.95 V when the RF returns after a gap.** The gap bench (`benches/gap.sp`: the clamp
 run's source and load, every node from 0 V, the RF off at 5 us and back after 2 or 5 us with 10 ns
@@ -458,7 +458,8 @@ edges) gives at ss_0c, extracted core and bias network (`signoff sim signoff/kan
 --corner ss_0c`): 1.937 / 2.070 V at 433 MHz and 1.957 / 2.125 V at 915 MHz after 2 / 5 us.
 Fed from 8 kOhm, the limiter alone stepped from its DC state at 1.3 V to 3.2 V reaches 2.636 /
 2.744 / 2.488 V at tt_27c / ss_0c / ff_70c (limiter bench, schematic), against 1.649 / 1.745 /
-1.539 V from 0 V. Both rows stand on the pending list.
+1.539 V from 0 V. Both rows were added to the pending list with these figures (CI run of aa4d0bc,
+which also gave 1.752 / 1.789 V at 433 MHz and 1.840 / 1.980 V at 915 MHz at tt_27c).
 
 **Cause.** A direct ngspice run of the gap deck with probes on the limiter (433 MHz, ss_0c, 2 us
 gap; peak 1.924 V against 1.937 V from `signoff sim`, whose start-up file also sets
@@ -491,10 +492,50 @@ named. "edge from 1.3 V" is tt_27c / ss_0c / ff_70c.
 | the lvt kick through an lvt diode, so that n1 stays above about 0.4 V, with the kick's gate reset by sg | edge 1.93 / 1.99 / 1.88 V; gap at ss_0c 1.903 / 1.814 V (433 MHz, 2 / 5 us) and 1.926 V (915 MHz, 2 us), but limiter_ramp 1.415 uA at ff_70c_high, and after the start-up kick VOUT recovers from 1.38 V at about 0.12 V/us (433 MHz, ss_0c, with a 4 um reset device) |
 | the same with 0.39 pF and 1.5 MOhm, and 660 kOhm in place of the 1 MOhm on sg | limiter_ramp 0.904 uA at ff_70c_high, knee_loop 56.2 to 62.0 deg (tt_27c, ss_0c, ff_70c, ff_0c), edge 2.08 V at ss_0c; gap at ss_0c, 915 MHz, 2 us: 1.957 V, unchanged |
 
-A kick without a bias fires only once VOUT has risen by its threshold (0.45 to 0.6 V at ss_0c),
-too late for the 2 us gap; a biased one draws from the nanoamp currents that keep the comparator
-off below the knee, and fails limiter_ramp. No attempt met rf_gap at ss_0c and kept limiter_ramp
-at ff_70c_high, so the cell is still v26.
+| the lvt kick through the lvt diode with a 0.39 pF / 750 kOhm high-pass, XK 10 um, and 750 kOhm on sg | limiter_ramp 0.942 uA at ff_70c_high, edge 2.034 V at ss_0c; gap at ss_0c 1.922 / 1.879 V (433 MHz) and 1.942 / 1.887 V (915 MHz); the 915 MHz clamp runs at ss_0c and tt_27c had not settled at the 7 us step (4.8 and 3.3 mV to come) |
+| the same with XK's body tied to its gate (v27) | limiter_ramp 0.952 uA at ff_70c_high, edge 1.915 / 1.974 / 1.857 V; gap at ss_0c, 2 us: 1.893 V (433 MHz) and 1.909 V (915 MHz) |
+
+A kick without a bias fires only once VOUT has risen by its threshold (0.45 to 0.6 V at ss_0c);
+one biased from the reference draws from the nanoamp currents that keep the comparator off below
+the knee, and fails limiter_ramp. The kick that was kept has no bias, and its high-pass is short
+(0.3 us) so that a 0.1 V/us ramp lifts its gate by only 30 mV.
+
+**v27.** A 0.39 pF MIM (XCk) and 750 kOhm (XRk) make kb a high-pass of VOUT. On a rise faster than
+about 1.5 V/us kb reaches the threshold of XK, an lvt NMOS whose body is tied to its gate, and XK
+pulls n1 down through XFL, an lvt diode that keeps n1 above about 0.4 V. That turns XP4 fully on
+whatever state the comparator was left in, and XKX, gated by sg, resets kb once the shunt gate is
+up. XFL also blocks the kick while n1 is low, as early in a cold start. The shunt-gate resistor
+XRsg falls from 1 MOhm to 750 kOhm: the kick's leakage otherwise took limiter_ramp at ff_70c_high
+over 1 uA (1.415 uA with a 0.8 pF / 1 MOhm high-pass), and 750 kOhm lowers it from 0.910 to
+0.759 uA without the kick. With both changes the 0.5 mA knee is about 10 mV higher and knee_loop
+3 to 4 deg higher.
+
+The limiter alone with v27 (schematic, `signoff sim` of the limiter, loop and ilim benches at the
+nine corners; ilim equals limiter_low at each):
+
+| Corner | knee_loop (deg) | clamp_loop (deg) | limiter_low (uA) | limiter_ramp (uA) | limiter_edge (V) | limiter_edge_dc (V) | V at 1 uA / 0.5 mA (V) |
+|---|---|---|---|---|---|---|---|
+| tt_27c | 57.3 | 82.5 | 0.074 | 0.46 | 1.660 | 1.915 | 1.611 / 1.706 |
+| ss_0c | 57.0 | 80.0 | 0.045 | 0.33 | 1.750 | 1.974 | 1.719 / 1.780 |
+| ff_70c | 60.3 | 84.1 | 0.124 | 0.68 | 1.552 | 1.857 | 1.466 / 1.617 |
+| ss_70c | 60.8 | 81.6 | 0.064 | 0.58 | 1.630 | 1.920 | 1.586 / 1.670 |
+| ff_0c | 54.6 | 83.4 | 0.089 | 0.44 | 1.676 | 1.915 | 1.613 / 1.729 |
+| sf_27c | 60.0 | 85.2 | 0.115 | 0.42 | 1.578 | 1.884 | 1.471 / 1.651 |
+| fs_27c | 57.1 | 78.5 | 0.045 | 0.47 | 1.769 | 1.938 | 1.732 / 1.791 |
+| ss_0c_low | 56.5 | 79.5 | 0.045 | 0.35 | 1.764 | 1.982 | 1.722 / 1.795 |
+| ff_70c_high | 60.8 | 84.1 | 0.124 | 0.95 | 1.538 | 1.849 | 1.459 / 1.604 |
+
+limiter_edge_dc still fails at ss_0c and ss_0c_low: its source rises at about 12 V/us, and VOUT is
+near 1.7 V before the kick turns on. The macro's return after a gap rises at about 3 V/us.
+
+At 0 dBm the kick also fires during start-up: VOUT stops near 1.4 V at 0.5 us and creeps to the
+clamp level in about 4 us, about 1.5 us later than with v26 (433 MHz, ss_0c; a probe of the cell
+before XK's body was tied to its gate). The 915 MHz clamp
+runs then had not settled at their 7 us step (3.3 and 4.8 mV to come at tt_27c and ss_0c, with the
+cell before XK's body was tied to its gate), so the 915 MHz step moved to 9 us (run 13 us); with
+it the runs at tt_27c, ss_0c and ff_70c settled, with clamp 1.640 / 1.740 / 1.510 V and stress
+1.739 / 1.803 / 1.620 V. coldstart at ss_0c reads 1.340 V (433 MHz) and 1.461 V (915 MHz), as
+before.
 
 ## Bank and VG pump
 
@@ -1233,9 +1274,17 @@ With limiter v26 (CI run of f267a42) the step is judged nowhere: the comparator'
 from the start-up edge leaves VOUT 0.44 to 0.59 mV from settled at the 915 MHz step and 1.1 to
 1.5 mV from settled at the end of the 433 MHz runs, against the judge's 0.2 mV.
 
+**limiter_edge_dc (1.95 V or less on the 8 kOhm edge from 1.3 V, limiter alone).** The
+recorded attempts and v27 are in Limiter, v27. With v27 it holds at seven of the nine corners and
+reads 1.974 V at ss_0c and 1.982 V at ss_0c_low: the kick has no bias, so on this edge of about
+12 V/us it turns on only once VOUT is near 1.7 V, and kicks biased from the reference failed
+limiter_ramp. The macro's own case, the RF returning after a gap, rises at about 3 V/us and holds
+(rf_gap).
+
 **limiter_ramp (1 uA or less on a 0.1 V/us ramp from 0 to 1.2 V, limiter alone), now met.**
-Limiter v26 has no fast path, and its 1 MOhm on the shunt gate drains what the ramp couples in, so
-it sinks 0.23 to 0.91 uA at the nine corners (Limiter, v26). What follows is how v25 missed it. The
+In limiter v27 a 0.1 V/us ramp lifts the kick's gate by only 30 mV, and 750 kOhm on the shunt gate
+drains what the ramp couples in, so it sinks 0.33 to 0.95 uA at the nine corners (Limiter, v27).
+What follows is how v25 missed it. The
 fast path's enable had to stay low on a slow ramp and rise within about 20 ns on a 10 V/us edge, at every
 corner, from currents of tens of nA. Every enable tried traded one against the other
 (table in Limiter, v25). Four recorded attempts on the limiter alone at the nine corners:
