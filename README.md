@@ -46,39 +46,11 @@ on commit 2d5a5a5, not from a CI run.
 
 | Row | Limit | tt_27c | ss_0c | ff_70c |
 |---|---|---|---|---|
-| main_tt | >= 1 V | 1.375 |  |  |
-| main | >= 1 V | 1.375 | 1.377 | 1.25 |
-| sens433 | <= -13 dBm | -15.17 | -14.91 | -14.84 |
-| sens915 | <= -11 dBm | -16.16 | -16.31 | -15.34 |
-| pce433 | >= 40 % | 37.71 | 38.43 | 32.15 |
-| yield433 | >= 1 V |  | 1.518 |  |
-| clamp | <= 1.95 V | 1.64 | 1.74 | 1.51 |
-| ilim | <= 0.2 uA | 0.0736 | 0.04546 | 0.124 |
-| iq | <= 0.5 uA | 0.222 |  |  |
-| clamp_loop | >= 45 deg | 82.45 | 80.03 | 84.11 |
-| coldstart | >= 1 V | 1.47 | 1.339 | 1.335 |
-| pgood_start | >= 1 | 1 | 1 | 1 |
-| model_span | >= 8 dB | 7.06 |  |  |
-| model_agree | <= 1 dB |  |  |  |
-| s11 | <= -10 dB (stretch) |  |  |  |
-| pce60 | >= 60 % (stretch) | 37.71 |  |  |
-| stress | <= 1.95 V | 1.798 | 1.82 | 1.651 |
-| rf_gap | <= 1.95 V | 1.783 | 1.909 | 1.609 |
-| clamp_step | <= 0.236 |  |  |  |
-| knee_loop | >= 45 deg | 57.33 | 56.98 | 60.34 |
-| knee_ramp | <= 10 mV | 2.569 |  |  |
-| bank_share433 | <= 25 % | 46.72 | 46.36 | 44.96 |
-| bank_share915 | <= 10 % | 33.15 | 27.83 | 40.91 |
-| pin_loss | <= 2.5 dB | 2.736 | 3.661 | 2.188 |
-| limiter_low | <= 0.2 uA | 0.0736 | 0.04546 | 0.124 |
-| limiter_ramp | <= 1 uA | 0.4573 | 0.3297 | 0.6795 |
-| limiter_edge | <= 1.95 V | 1.66 | 1.75 | 1.552 |
-| limiter_edge_dc | <= 1.95 V | 1.915 | 1.974 | 1.857 |
-| pgood_rise | <= 0.95 V | 0.8559 | 0.9323 | 0.743 |
-| pgood_fall | >= 0.6 V | 0.7762 | 0.8516 | 0.674 |
-| pgood_hysteresis | >= 0.05 V | 0.07964 | 0.08072 | 0.06898 |
-| pgood_spread | <= 0.02 V | 0.001646 |  |  |
-| model_vout_error | <= 50 mV |  |  |  |
+| model_agree (dB) | <= 1 | 0.49 | no value | 0.41 |
+| model_span (dB) | >= 8 (tt_27c) | 6.68 | no value | 5.20 (not judged) |
+| model_vout_error (mV) | <= 50 | 74.4 | no value | 55.6 |
+| 1 V sensitivity at 433 MHz, model / transistors (dBm) | | -14.84 / -15.20 | | -14.46 / -14.87 |
+| 1 V sensitivity at 915 MHz, model / transistors (dBm) | | -15.71 / -16.20 | | -15.05 / -15.38 |
 
 At ss_0c the bench stops without a figure, because its 0.6 V fit runs are still drifting after
 four continuations. model_span misses because of the transistors, not the fit: on the 100 kOhm
@@ -107,28 +79,30 @@ at tt_27c, from a model fitted before limiter v25 was built.
 | main | >= 1 V | 1.375 | 1.377 | 1.25 |
 | sens433 | <= -13 dBm | -15.17 | -14.91 | -14.84 |
 | sens915 | <= -11 dBm | -16.16 | -16.31 | -15.34 |
-| pce433 | >= 40 % | 37.71 | 38.43 | 32.16 |
+| pce433 | >= 40 % | 37.71 | 38.43 | 32.15 |
 | yield433 | >= 1 V |  | 1.518 |  |
-| clamp | <= 1.95 V | 1.629 | 1.731 | 1.497 |
-| ilim | <= 0.2 uA | 0.07359 | 0.04546 | 0.1238 |
+| clamp | <= 1.95 V | 1.64 | 1.74 | 1.51 |
+| ilim | <= 0.2 uA | 0.0736 | 0.04546 | 0.124 |
 | iq | <= 0.5 uA | 0.222 |  |  |
-| clamp_loop | >= 45 deg | 82.5 | 80.28 | 84.13 |
-| coldstart | >= 1 V | 1.47 | 1.342 | 1.336 |
+| clamp_loop | >= 45 deg | 82.45 | 80.03 | 84.11 |
+| coldstart | >= 1 V | 1.47 | 1.339 | 1.335 |
 | pgood_start | >= 1 | 1 | 1 | 1 |
-| model_span | >= 8 dB | 7.015 |  |  |
+| model_span | >= 8 dB | 7.06 |  |  |
 | model_agree | <= 1 dB |  |  |  |
 | s11 | <= -10 dB (stretch) |  |  |  |
 | pce60 | >= 60 % (stretch) | 37.71 |  |  |
-| stress | <= 1.95 V | 1.8 | 1.821 | 1.651 |
+| stress | <= 1.95 V | 1.798 | 1.82 | 1.651 |
+| rf_gap | <= 1.95 V | 1.783 | 1.909 | 1.609 |
 | clamp_step | <= 0.236 |  |  |  |
-| knee_loop | >= 45 deg | 53.8 | 53.96 | 56.51 |
-| knee_ramp | <= 10 mV | 2.248 |  |  |
+| knee_loop | >= 45 deg | 57.33 | 56.98 | 60.34 |
+| knee_ramp | <= 10 mV | 2.569 |  |  |
 | bank_share433 | <= 25 % | 46.72 | 46.36 | 44.96 |
 | bank_share915 | <= 10 % | 33.15 | 27.83 | 40.91 |
 | pin_loss | <= 2.5 dB | 2.736 | 3.661 | 2.188 |
-| limiter_low | <= 0.2 uA | 0.07359 | 0.04546 | 0.1238 |
-| limiter_ramp | <= 1 uA | 0.3458 | 0.2342 | 0.5844 |
-| limiter_edge | <= 1.95 V | 1.649 | 1.745 | 1.539 |
+| limiter_low | <= 0.2 uA | 0.0736 | 0.04546 | 0.124 |
+| limiter_ramp | <= 1 uA | 0.4573 | 0.3297 | 0.6795 |
+| limiter_edge | <= 1.95 V | 1.66 | 1.75 | 1.552 |
+| limiter_edge_dc | <= 1.95 V | 1.915 | 1.974 | 1.857 |
 | pgood_rise | <= 0.95 V | 0.8559 | 0.9323 | 0.743 |
 | pgood_fall | >= 0.6 V | 0.7762 | 0.8516 | 0.674 |
 | pgood_hysteresis | >= 0.05 V | 0.07964 | 0.08072 | 0.06898 |
