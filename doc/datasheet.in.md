@@ -101,7 +101,7 @@ stack, and above the knee it sinks what the rectifier can give. A rise of VOUT f
 1.5 V/us makes its comparator turn the shunt on at once, so VOUT stays under 1.95 V when the RF returns after a gap
 (rf_gap). Fed on its own through 8 kOhm from a source stepping from 1.3 V to 3.2 V in 10 ns, about
 12 V/us, the limiter lets VOUT reach 1.974 V at ss_0c, over the 1.95 V limit (limiter_edge_dc,
-schematic).
+schematic, CI run of eb68d5e).
 
 ![Limiter current against VOUT](plots/limiter_iv.png)
 
