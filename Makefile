@@ -4,8 +4,8 @@ CORNER := tt_27c
 PYTHON := python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
-BENCHES := ilim iq loop pgood model main sens433 sens915 pce433 yield433 pinload clamp gap coldstart s11 \
-	kneeramp
+BENCHES := ilim iq loop pgood model main sens433 sens915 pce433 yield433 pinload clamp gap rise coldstart \
+	s11 kneeramp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/kanrex_*.tcl)
 CONFIGS := $(filter-out signoff/kanrex.limits.toml,$(wildcard signoff/kanrex*.toml))
@@ -20,9 +20,13 @@ all: table
 # every bench at one corner, one signoff run a bench, as many at once as there are cores; each
 # bench's rows are printed as it ends, a missed row is printed, a failed simulation stops make
 TYPICAL := build/typical
-BAND_BENCHES := pinload clamp coldstart s11
-# two bands and two gaps
-FOUR_RUN_BENCHES := gap
+# runs a bench makes at one corner, where more than one
+RUNS_pinload := 2
+RUNS_clamp := 2
+RUNS_coldstart := 2
+RUNS_s11 := 2
+RUNS_gap := 4
+RUNS_rise := 6
 
 table: layout $(OSDI)
 	rm -rf $(TYPICAL)
@@ -33,7 +37,7 @@ table: layout $(OSDI)
 $(TYPICAL)/%/spec:
 	@echo "$* started $$(date +%T)"
 	@signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 \
-		-j $(if $(filter $*,$(BAND_BENCHES)),2,$(if $(filter $*,$(FOUR_RUN_BENCHES)),4,1)) --out $(TYPICAL)/$* > $(TYPICAL)/$*.log 2>&1 \
+		-j $(or $(RUNS_$*),1) --out $(TYPICAL)/$* > $(TYPICAL)/$*.log 2>&1 \
 		|| [ $$? -eq 1 ] || { tail -n 20 $(TYPICAL)/$*.log; exit 1; }
 	@echo "$* ended $$(date +%T)"; grep -E "^row |^$* " $(TYPICAL)/$*.log || true
 

@@ -17,10 +17,11 @@ Redge edge vedge 8k
 Cedge vedge 0 20p
 Rload vedge 0 1meg
 
-* the same source held at 1.3 V, where the limiter settles in DC before the run, then stepped to
-* 3.2 V in 10 ns at 1 us
+* the same source held at 1.3 V, where the limiter settles in DC before the run, then raised to
+* 3.2 V from 1 us, in dc_rise
+.param dc_rise = 10n
 Xedgedc vedgedc 0 kanrex_limiter
-Vedgedc edgedc 0 pwl(0 1.3 1u 1.3 1.01u 3.2)
+Vedgedc edgedc 0 pwl(0 1.3 1u 1.3 {1u + dc_rise} 3.2)
 Redgedc edgedc vedgedc 8k
 Cedgedc vedgedc 0 20p
 Rloaddc vedgedc 0 1meg

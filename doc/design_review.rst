@@ -9,6 +9,7 @@ extracted added R4-1 to R4-4. A review of the drawn core and of the plan for the
 datasheet added R5-1 to R5-9, and a review of the limiter and cold-start runs of the model landing
 added R6-1 to R6-6. A slow rise of the RF into the limiter's knee added R7-1, and slower detector
 ramps and a source above 0 dBm available added R8-1, and the RF returning after a gap added R8-2.
+0 dBm arriving while VOUT sits below the knee added R9-1.
 
 .. list-table::
    :header-rows: 1
@@ -353,3 +354,9 @@ ramps and a source above 0 dBm available added R8-1, and the RF returning after 
      - A high-pass of VOUT drives an NMOS that pulls n1 down on fast rises (v27). The limiter
        alone from 1.3 V still reaches 1.974 V at ss_0c.
      - ``rf_gap``, ``limiter_edge_dc``
+   * - R9-1
+     - 0 dBm arriving while VOUT sits below the knee: VOUT peaks at 2.19 to 2.24 V at ss_0c,
+       from 1.5 V in 10 ns or from 1.3 V over 3 us.
+     - Serious
+     - Open.
+     - ``rf_rise``, ``rf_ramp``, ``limiter_edge_dc``

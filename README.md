@@ -6,8 +6,8 @@ for a downstream regulator: 1 V into 100 kOhm at -13 dBm delivered at 433 MHz. T
 three-stage differential cross-coupled stack whose gates are variably biased from the stage rails,
 after the double-sided design in "A CMOS RF-to-DC Power Converter With 86% Efficiency and -19.2-dBm
 Sensitivity" (IEEE Transactions on Microwave Theory and Techniques, 2018, section II-C). A MIM bank
-switched by the BAND pin tunes the input, a shunt limiter keeps VOUT at or below 1.95 V, and PGOOD
-tells the system that VOUT is up. The macro has no supply pin.
+switched by the BAND pin tunes the input, a shunt limiter clamps VOUT, and PGOOD tells the system
+that VOUT is up. The macro has no supply pin.
 
 ```
  50 Ohm source     L/2 each leg (Q 30)    kanrex
@@ -29,7 +29,7 @@ tells the system that VOUT is up. The macro has no supply pin.
 |---|---|---|
 | RFP, RFN | in | differential RF, each through L/2 of the external inductor (110 nH in all) |
 | BAND | in | tied to GND selects 433 MHz, left open selects 915 MHz |
-| VOUT | out | rectified rail, clamped at 1.95 V or less |
+| VOUT | out | rectified rail, clamped by the shunt limiter |
 | PGOOD | out | high (above 0.8 VOUT) once VOUT is up, from VOUT |
 | GND | | ground and substrate |
 
@@ -170,9 +170,14 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
   compensated comparator recovers slowly from the start-up, where the limiter's kick also fires. At
   ff_70c, 433 MHz, VOUT sits below the limiter's knee at 0 dBm and the step pulls it from 1.286 to
   1.080 V. With v25 the step moved VOUT by only 3 to 10 mV, under the 20 mV the judge needs.
-- limiter_edge_dc: the limiter alone, fed through 8 kOhm from a source stepping from 1.3 V to 3.2 V
-  in 10 ns, lets VOUT reach 1.974 V at ss_0c and 1.982 V at ss_0c_low against 1.95 V (schematic),
-  because VOUT is near 1.7 V before the kick turns on. The macro's rf_gap row holds.
+- rf_rise, rf_ramp and limiter_edge_dc: when 0 dBm arrives while VOUT sits below the knee, the
+  limiter turns the shunt on about a microsecond late and VOUT passes 1.95 V. From 1.5 V with a
+  10 ns edge the macro reaches 2.194 V (433 MHz) and 2.199 V (915 MHz) at ss_0c and 2.129 V at
+  tt_27c, 915 MHz, and with the RF rising over 3 us from 1.3 V 2.238 V at ss_0c, 915 MHz (rise
+  bench, extracted core and bias network, `signoff sim` with limiter v27). The limiter alone, fed
+  through 8 kOhm from a source rising from 1.3 V to 3.2 V, reaches 1.974 V at ss_0c with a 10 ns
+  edge and 2.104 V with a 1 us rise (schematic). Only rises faster than about 1.5 V/us fire the
+  kick, and the comparator on its own is too slow from its DC state below the knee.
 - bank_pump_stress: at sf_27c (a crossing, `make crossings`) the first-cut bank's VG pump and clamp
   devices see 2.146 V in the clamp run, and 2.048 V after an RF gap at ss_0c (`make clamp-modes`),
   against the 1.95 V stress limit. That bank is to be replaced.
@@ -188,8 +193,8 @@ thick-oxide NMOS through a one-unit PMOS mirror a side, and a mirror gain of abo
 shunt. The comparator is compensated on its own: 0.2 pF from the mirror node to the shunt gate
 splits its two slow poles, and 750 kOhm from the shunt gate to GND keeps them apart where the shunt
 starts to conduct. A rise of VOUT faster than about 1.5 V/us (a 0.3 us high-pass of VOUT against an
-lvt NMOS's threshold) pulls the mirror node down, so the shunt turns on whatever state the
-comparator was left in below the knee, as when the RF returns after a gap. Measured on the limiter
+lvt NMOS's threshold) pulls the mirror node down, which turns the shunt on when the RF returns after a gap.
+Slower rises from below the knee are not caught (rf_rise, rf_ramp and limiter_edge_dc fail). Measured on the limiter
 alone (`benches/limiter.sp`, the loop and ilim benches, schematic) by `signoff sim` at the nine
 corners, with the cell as committed:
 
@@ -200,11 +205,12 @@ corners, with the cell as committed:
 | limiter_low (largest DC current, 0 to 1.3 V) | 0.2 uA or less | 0.124 uA | ff_70c, ff_70c_high |
 | limiter_ramp (0 to 1.2 V at 0.1 V/us) | 1 uA or less | 0.952 uA | ff_70c_high |
 | limiter_edge (8 kOhm, 20 pF, 1 MOhm, 3.2 V step) | 1.95 V or less | 1.769 V | fs_27c |
-| limiter_edge_dc (the same step from 1.3 V) | 1.95 V or less | 1.982 V, **not met** | ss_0c_low |
+| limiter_edge_dc (the same source from 1.3 V, 10 ns) | 1.95 V or less | 1.982 V, **not met** | ss_0c_low |
+| limiter_edge_dc (the same source from 1.3 V, 1 us) | 1.95 V or less | 2.429 V, **not met** | ss_0c_low |
 | ilim | 0.2 uA or less | 0.124 uA | ff_70c, ff_70c_high |
 
-limiter_edge_dc fails at ss_0c (1.974 V) and ss_0c_low (1.982 V) and holds at the other seven
-corners: its source rises at about 12 V/us, and VOUT is near 1.7 V before the kick turns on. The
+With the 10 ns edge limiter_edge_dc fails at ss_0c (1.974 V) and ss_0c_low (1.982 V), and with
+the 1 us rise at every corner but ff_70c_high (1.878 to 2.429 V). The
 VOUT at which the limiter alone sinks 1 uA is 1.611 / 1.719 / 1.466 V and 0.5 mA is 1.706 / 1.780 /
 1.617 V at tt_27c / ss_0c / ff_70c (`limiter.knee_1u_v` and `knee_500u_v`). At 0 dBm the kick also
 fires during start-up, and VOUT then creeps to the clamp level in about 4 us. The table of every

@@ -537,6 +537,32 @@ it the runs at tt_27c, ss_0c and ff_70c settled, with clamp 1.640 / 1.740 / 1.51
 1.739 / 1.803 / 1.620 V. coldstart at ss_0c reads 1.340 V (433 MHz) and 1.461 V (915 MHz), as
 before.
 
+### v27 settled below the knee
+
+**0 dBm arriving below the knee passes 1.95 V.** The rise bench (`benches/rise.sp`: the clamp run's
+source and load, VOUT held at v0 in the operating point with no RF, then let go as 0 dBm available
+arrives) gives with v27 (`signoff sim signoff/kanrex.toml rise`, extracted core and bias network):
+
+| Case | tt_27c 433 / 915 MHz (V) | ss_0c 433 / 915 MHz (V) | ff_70c 433 / 915 MHz (V) |
+|---|---|---|---|
+| from 1.3 V, 10 ns (rf_rise) | 1.798 / 1.975 | 2.007 / 1.979 | 1.547 / 1.893 |
+| from 1.5 V, 10 ns (rf_rise) | 1.799 / 2.129 | 2.194 / 2.199 | 1.502 / 1.548 |
+| from 1.3 V, RF amplitude rising over 3 us (rf_ramp) | 1.822 / 2.052 | 1.932 / 2.238 | 1.466 / 1.844 |
+
+The limiter alone, fed through 8 kOhm from a source held at 1.3 V and then rising to 3.2 V over
+1 us, reaches 2.092 / 2.104 / 2.016 V at tt_27c / ss_0c / ff_70c and up to 2.429 V at ss_0c_low
+(limiter bench, schematic). Scratch runs of the same source rising over 3, 10 and 30 us reach
+2.373, 2.163 and 2.010 V at ss_0c, so no rise rate is safe.
+
+**Cause.** In DC below the knee the reference mirror holds n1 within 10 to 70 mV of VOUT and sg at
+0 V. At ss_0c XP4 needs VOUT less n1 of about 0.95 V to drive the shunt gate, and then sg must
+slew 0.6 V through the 0.2 pF Miller capacitor. Both are driven only by the stack copy's excess
+over the reference, which at ss_0c is 7.7 against 30 nA at 1.3 V and 267 against 189 nA at 1.95 V:
+the two branches differ by a factor of two for every 0.23 V, so at 1.95 V the comparator has
+about 80 nA to work with. On the 30 us rise at ss_0c, VOUT passes the 1 uA knee (1.72 V) at about
+7 us, n1 is still only 0.52 V under VOUT at 1.84 V, and sg reaches 0.5 V at 13 us with VOUT at
+2.0 V. The kick fires only on rises faster than about 1.5 V/us.
+
 ## Bank and VG pump
 
 **The pump stalled at 0.33 V (ss_0c) and 0.03 V (tt_27c).** nfet_03v3_nvt at L = 0.5 um has its
