@@ -28,7 +28,19 @@ XCc4 c4 GND sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * One unit on each side. Five units a side put 110 fF of gate on rd, which VOUT dragged up on a
 * 0.1 V/us ramp faster than the chain could pull it down, so the comparator tripped near 1.15 V.
 XMI0 rd rd VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMO0 n1 rd VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMO0 m rd VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* n1 pre-bias
+* Below the knee XMO0 used to lift n1 to within 10 to 70 mV of VOUT, so a rise had to pull n1
+* down by the whole turn-on of XP4 first. XPB in series holds n1 one lvt diode (0.2 to 0.6 V)
+* under VOUT instead. At the knee XMO0 still keeps 0.13 V or more across it at every corner.
+XPB m n1 n1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow and long for a larger drop at a few nA
+
+* cold-start lift
+* Early in a cold start the reference is still weak and n1 lags VOUT (by 0.75 V at 1.2 V on the
+* 0.1 V/us ramp at ff_70c), which leaves XP4 half on; limiter_ramp was within 5 % of its limit.
+* XCu drags n1 up with a slow ramp. A fast edge is the kick's job, which outruns it.
+XCu VOUT n1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 80 fF, limiter_ramp 0.95 to 0.91 uA at ff_70c_high with the kick bias below
 
 * gain
 XP3 n1 n1 VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ hvt keeps the mirror output out of deep triode
@@ -44,19 +56,23 @@ XP4 sg n1 VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=12.5 l=0.5 nf=25 as=3.625 ad=3
 XCM n1 sg sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF
 XRsg sg GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=102 $ 750 kOhm; 1 MOhm left no room under limiter_ramp for XK's leakage
 
-* kick on a fast rise
-* Below the knee the reference lifts n1 toward VOUT, and on a fast rise the stack copy alone takes
-* n1 back down too slowly, so the shunt came on too late when the RF returned after a gap. A rise
-* faster than about 1.5 V/us (XRk with XCk against XK's threshold) turns XK on, which pulls n1
-* down through XFL and turns XP4 fully on; XKX ends the kick once the shunt gate is up. A ramp at
-* 0.1 V/us lifts kb by only 30 mV.
-XCk VOUT kb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.39 pF, ten times XK's gate, so kb follows a fast rise
-XRk kb GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=102 $ 750 kOhm, 0.3 us with XCk
+* kick on a rise
+* Below the knee the stack copy alone takes n1 down too slowly on a rise, so the shunt came on
+* microseconds late and VOUT overshot 1.95 V for every edge from 10 ns to 30 us. XK pulls n1 down
+* through XFL and turns XP4 fully on. XCk with XRk couples the rise onto kb (0.3 us), and kb idles
+* on vb, about 0.2 V and only 0.1 to 0.2 V under the point where XK pulls hard, so the kick comes
+* after a few tens of mV of rise instead of 0.4 V. XK idles at about 2.5 % of the reference current.
+* XKX ends the kick and removes the idle bias once sg is up, so the loop at the knee is the
+* comparator's own and k1u and k500u do not move.
+XCk VOUT kb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.39 pF, eight times XK's gate, so kb follows a fast rise
+XRk kb vb GND sky130_fd_pr__res_xhigh_po w=0.35 l=102 $ 750 kOhm, 0.3 us with XCk
+XMO1 vb rd VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ about a tenth of the reference current; l=20 loaded rd and slowed a cold start
+XKR vb vb GND vb sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 as=11.6 ad=11.6 ps=81.16 pd=81.16 $ four times XK, same type, length and body tie, so XK idles at a quarter of XMO1
 * XK's body is tied to its gate (an isolated p-well in deep n-well), so its threshold falls as kb
 * rises: the kick comes about 30 mV of VOUT sooner than with its body at GND.
-XK z kb GND kb sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ lvt, on after about 0.4 V of rise
+XK z kb GND kb sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ lvt, idles at a quarter of XMO1's current through XKR
 XFL n1 n1 z GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps n1 above about 0.4 V; no kick while n1 is that low, as early in a cold start
-XKX kb sg GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ resets kb once sg is up
+XKX kb sg GND GND sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ lvt and wide to hold kb down from sg near 0.25 V, also against XCk in a cold ramp
 
 * shunt mirror
 XN2 sg sg GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -70,4 +86,6 @@ Cwiresg sg GND 5f
 Cwirerd rd GND 2f
 Cwirekb kb GND 2f
 Cwirez z GND 1f
+Cwirem m GND 2f
+Cwirevb vb GND 2f
 .ends

@@ -355,8 +355,7 @@ ramps and a source above 0 dBm available added R8-1, and the RF returning after 
        alone from 1.3 V still reaches 1.974 V at ss_0c.
      - ``rf_gap``, ``limiter_edge_dc``
    * - R9-1
-     - 0 dBm arriving while VOUT sits below the knee: VOUT peaks at 2.19 to 2.24 V at ss_0c,
-       from 1.5 V in 10 ns or from 1.3 V over 3 us.
+     - 0 dBm arriving with VOUT below the knee: VOUT peaks at 2.24 V at ss_0c.
      - Serious
-     - Open.
+     - v28 rests n1 one lvt diode under VOUT and biases the kick: 1.816 V at worst.
      - ``rf_rise``, ``rf_ramp``, ``limiter_edge_dc``

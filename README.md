@@ -6,8 +6,8 @@ for a downstream regulator: 1 V into 100 kOhm at -13 dBm delivered at 433 MHz. T
 three-stage differential cross-coupled stack whose gates are variably biased from the stage rails,
 after the double-sided design in "A CMOS RF-to-DC Power Converter With 86% Efficiency and -19.2-dBm
 Sensitivity" (IEEE Transactions on Microwave Theory and Techniques, 2018, section II-C). A MIM bank
-switched by the BAND pin tunes the input, a shunt limiter clamps VOUT, and PGOOD tells the system
-that VOUT is up. The macro has no supply pin.
+switched by the BAND pin tunes the input, a shunt limiter holds VOUT under 1.95 V up to 0 dBm
+available, and PGOOD tells the system that VOUT is up. The macro has no supply pin.
 
 ```
  50 Ohm source     L/2 each leg (Q 30)    kanrex
@@ -124,9 +124,10 @@ at tt_27c / ss_0c / ff_70c. On the 20 ms ramp PGOOD rises at 0.827 / 0.905 / 0.7
 
 The rf_gap row comes from the gap bench: the clamp run's source and load, every node from 0 V, the
 RF off at 5 us, once VOUT has clamped, and back after 2 or 5 us with 10 ns edges; it reads the peak
-of VOUT within 1 us of the return. Its worst case is 1.909 V at ss_0c, 915 MHz, after the 2 us gap
-(1.893 V at 433 MHz). With limiter v26 the same row read 1.937 / 2.070 V at 433 MHz and 1.957 /
-2.125 V at 915 MHz at ss_0c after 2 / 5 us (CI run of aa4d0bc).
+of VOUT within 1 us of the return. The rf_rise and rf_ramp rows come from the rise bench, which
+holds VOUT at 1.3 or 1.5 V in the operating point with no RF, so that the limiter sits in its DC
+state below the knee, and lets it go as 0 dBm available arrives in 10 ns, or from 1.3 V with the
+RF amplitude rising linearly over 3 us; it reads the peak of VOUT over the next 2 us.
 
 The stress row is taken from the clamp run at 0 dBm available, which delivers -2.87 dBm at 433 MHz,
 tt_27c. It does not hold up to 0 dBm delivered: at +3 dBm available (-0.62 dBm delivered), 433 MHz,
@@ -164,57 +165,50 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
 - bank_share433, bank_share915 and pin_loss: the first-cut bank takes 45 to 47% (433 MHz) and 28 to
   41% (915 MHz) of the delivered power against 25 and 10%, and the match loses up to 3.66 dB
   (ss_0c, 915 MHz) against 2.5 dB, with the drawn bias network's 263 fF a pin against 120 fF.
-- clamp_step: with limiter v27 the step is judged at no CI corner. At 915 MHz VOUT is still 0.32 to
-  0.63 mV from settled at the 9 us step, at 433 MHz it is 0.21 mV from settled before the step at
-  tt_27c and 1.03 mV at the end of the run at ss_0c, against the 0.2 mV the step judge needs; the
-  compensated comparator recovers slowly from the start-up, where the limiter's kick also fires. At
+- clamp_step: with limiter v28 the step is judged at no CI corner. At 915 MHz VOUT is still 0.21 to
+  0.41 mV from settled at the 9 us step, and at 433 MHz 1.33 mV (tt_27c) and 0.94 mV (ss_0c) from
+  settled at the end of the run, against the 0.2 mV the step judge needs; the compensated
+  comparator recovers slowly from the start-up (`signoff sim` of the clamp bench). At
   ff_70c, 433 MHz, VOUT sits below the limiter's knee at 0 dBm and the step pulls it from 1.286 to
   1.080 V. With v25 the step moved VOUT by only 3 to 10 mV, under the 20 mV the judge needs.
-- rf_rise, rf_ramp and limiter_edge_dc: when 0 dBm arrives while VOUT sits below the knee, the
-  limiter turns the shunt on about a microsecond late and VOUT passes 1.95 V. From 1.5 V with a
-  10 ns edge the macro reaches 2.194 V (433 MHz) and 2.199 V (915 MHz) at ss_0c and 2.129 V at
-  tt_27c, 915 MHz, and with the RF rising over 3 us from 1.3 V 2.238 V at ss_0c, 915 MHz (rise
-  bench, extracted core and bias network, `signoff sim` with limiter v27). The limiter alone, fed
-  through 8 kOhm from a source rising from 1.3 V to 3.2 V, reaches 1.974 V at ss_0c with a 10 ns
-  edge and 2.104 V with a 1 us rise (schematic). Only rises faster than about 1.5 V/us fire the
-  kick, and the comparator on its own is too slow from its DC state below the knee.
 - bank_pump_stress: at sf_27c (a crossing, `make crossings`) the first-cut bank's VG pump and clamp
   devices see 2.146 V in the clamp run, and 2.048 V after an RF gap at ss_0c (`make clamp-modes`),
   against the 1.95 V stress limit. That bank is to be replaced.
 - the model rows (above) and the model's fault. The model was fitted on limiter v13 and has not
-  been refitted on v25, v26 or v27.
+  been refitted on v25 to v28.
 - ci_time: `.ci/run` took 3258 s (aa4d0bc) and 3537 s (eb68d5e) on this machine since the gap bench
   was added, 9 to 14 minutes over the 45-minute aim (below).
 - the datasheet, which `make datasheet` writes from a CI run's signoff folder, not yet made from a
   CI run of this commit.
 
-**Limiter v27.** The shunt limiter compares its two-diode NMOS stack against a chain of
+**Limiter v28.** The shunt limiter compares its two-diode NMOS stack against a chain of
 thick-oxide NMOS through a one-unit PMOS mirror a side, and a mirror gain of about 10,000 drives the
-shunt. The comparator is compensated on its own: 0.2 pF from the mirror node to the shunt gate
+shunt. The comparator is compensated on its own: 0.2 pF from the mirror node n1 to the shunt gate
 splits its two slow poles, and 750 kOhm from the shunt gate to GND keeps them apart where the shunt
-starts to conduct. A rise of VOUT faster than about 1.5 V/us (a 0.3 us high-pass of VOUT against an
-lvt NMOS's threshold) pulls the mirror node down, which turns the shunt on when the RF returns after a gap.
-Slower rises from below the knee are not caught (rf_rise, rf_ramp and limiter_edge_dc fail). Measured on the limiter
-alone (`benches/limiter.sp`, the loop and ilim benches, schematic) by `signoff sim` at the nine
-corners, with the cell as committed:
+starts to conduct. Below the knee n1 rests one lvt diode drop under VOUT, and a kick idles just
+under its threshold: a 0.3 us high-pass of VOUT on an lvt NMOS biased from a tenth of the reference
+current. Any rise of VOUT from below the knee then pulls n1 down within a few tens of mV, and the
+shunt comes on in time, whether the RF arrives in 10 ns, ramps up over microseconds or returns
+after a gap. The kick and its bias are switched off once the shunt gate rises, so the loop at the
+knee is the comparator's own. Measured on the limiter alone (`benches/limiter.sp`, the loop and
+ilim benches, schematic) by `signoff sim` at the nine corners, with the cell as committed:
 
 | Row | Limit | Worst of nine corners | Where |
 |---|---|---|---|
-| knee_loop (1.40 to 1.80 V, current feed, 1 MOhm \|\| 20 pF) | 45 deg or more | 54.6 deg | ff_0c |
-| clamp_loop (1.9 V) | 45 deg or more | 78.5 deg | fs_27c |
-| limiter_low (largest DC current, 0 to 1.3 V) | 0.2 uA or less | 0.124 uA | ff_70c, ff_70c_high |
-| limiter_ramp (0 to 1.2 V at 0.1 V/us) | 1 uA or less | 0.952 uA | ff_70c_high |
-| limiter_edge (8 kOhm, 20 pF, 1 MOhm, 3.2 V step) | 1.95 V or less | 1.769 V | fs_27c |
-| limiter_edge_dc (the same source from 1.3 V, 10 ns) | 1.95 V or less | 1.982 V, **not met** | ss_0c_low |
-| limiter_edge_dc (the same source from 1.3 V, 1 us) | 1.95 V or less | 2.429 V, **not met** | ss_0c_low |
-| ilim | 0.2 uA or less | 0.124 uA | ff_70c, ff_70c_high |
+| knee_loop (1.40 to 1.80 V, current feed, 1 MOhm \|\| 20 pF) | 45 deg or more | 54.3 deg | ff_0c |
+| clamp_loop (1.9 V) | 45 deg or more | 88.6 deg | ss_0c_low |
+| limiter_low (largest DC current, 0 to 1.3 V) | 0.2 uA or less | 0.150 uA | sf_27c |
+| limiter_ramp (0 to 1.2 V at 0.1 V/us) | 1 uA or less | 0.906 uA | ff_70c_high |
+| limiter_edge (8 kOhm, 20 pF, 1 MOhm, 3.2 V step) | 1.95 V or less | 1.762 V | fs_27c |
+| limiter_edge_dc (the same source from 1.3 V, 10 ns or 1 us) | 1.95 V or less | 1.841 V | ss_0c, 10 ns |
+| ilim | 0.2 uA or less | 0.150 uA | sf_27c |
 
-With the 10 ns edge limiter_edge_dc fails at ss_0c (1.974 V) and ss_0c_low (1.982 V), and with
-the 1 us rise at every corner but ff_70c_high (1.878 to 2.429 V). The
-VOUT at which the limiter alone sinks 1 uA is 1.611 / 1.719 / 1.466 V and 0.5 mA is 1.706 / 1.780 /
-1.617 V at tt_27c / ss_0c / ff_70c (`limiter.knee_1u_v` and `knee_500u_v`). At 0 dBm the kick also
-fires during start-up, and VOUT then creeps to the clamp level in about 4 us. The table of every
-corner and the versions tried are in `doc/design_notes.md` (Limiter, v26 and v27).
+The VOUT at which the limiter alone sinks 1 uA is 1.600 / 1.691 / 1.460 V and 0.5 mA is 1.698 /
+1.767 / 1.612 V at tt_27c / ss_0c / ff_70c (`limiter.knee_1u_v` and `knee_500u_v`). In the macro
+the rise bench holds VOUT at 1.3 or 1.5 V with no RF and then lets it go as 0 dBm available
+arrives in 10 ns (rf_rise) or over 3 us (rf_ramp): the worst peak is 1.816 V (ss_0c, 915 MHz,
+from 1.5 V), against 2.238 V with limiter v27. The table of every corner and the versions tried are
+in `doc/design_notes.md` (Limiter, v27 and v28).
 
 **Cold start against the tuned sensitivity (433 MHz, available power).** The lowest available
 power from which the macro, every node at 0 V, reaches 1 V within 10 us was swept in 0.5 dB steps
@@ -228,7 +222,7 @@ sens433 bench's available power at the same corners:
 | ff_70c | -12.0 dBm | -12.62 dBm | 0.62 dB |
 
 The aim of 1 dB or less between them is met at all three corners (with limiter v13 the gaps were
-2.2, 3.3 and 1.1 dB). The sweep was not rerun with limiter v26 or v27.
+2.2, 3.3 and 1.1 dB). The sweep was not rerun with limiter v26, v27 or v28.
 
 Crossings: `make crossings` ran the limiter, ilim, loop, iq, pgood, main, coldstart and clamp
 benches of the macro and each drawn block's own row at the six crossings, with limiter v25 and the
@@ -236,7 +230,7 @@ cells of commit baaec76 (rectifier core and bias network extracted, the other bl
 table is in `doc/design_notes.md`. main, coldstart, clamp and the limiter's DC window, edge and loop
 held at all six, clamp_step had one value (0.280 at ss_70c, 433 MHz), and the stress row missed at
 sf_27c (2.146 V in the bank's VG pump). The macro's benches have not been run at the crossings
-with limiter v26 or v27; the limiter's own rows at the crossings are in
+with limiter v26, v27 or v28; the limiter's own rows at the crossings are in
 `signoff/kanrex_crossings.toml`, run in CI. Not run: per-block mismatch of the bank and the
 limiter.
 

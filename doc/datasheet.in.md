@@ -97,13 +97,11 @@ analysis. VOUT is held at 1 V by a source, so the core sees the load of the 1 V 
 ### Limiter
 
 The limiter is a shunt from VOUT to GND. Below the knee it draws only the current of its sense
-stack, and above the knee it sinks what the rectifier can give. A rise of VOUT faster than about
-1.5 V/us makes its comparator turn the shunt on at once, as when the RF returns after a gap
-(rf_gap). When 0 dBm arrives while VOUT sits below the knee, the shunt turns on late and VOUT
-passes 1.95 V: 2.194 V at ss_0c, 433 MHz, from 1.5 V (rf_rise, extracted core and bias network,
-`signoff sim` of the rise bench with limiter v27). Fed on its own through 8 kOhm from a source
-rising from 1.3 V to 3.2 V in 10 ns, the limiter lets VOUT reach 1.974 V at ss_0c (limiter_edge_dc,
-schematic, CI run of eb68d5e).
+stack, and above the knee it sinks what the rectifier can give. Below the knee its comparator rests
+close to turning on, and a rise of VOUT fires a biased kick, so the shunt comes on in time however
+long VOUT sat below the knee, for rises from 10 ns to 30 us. With 0 dBm arriving while VOUT sits at
+1.5 V, VOUT peaks at 1.816 V at ss_0c (rf_rise, extracted core and bias network, `signoff sim` of
+the rise bench with limiter v28).
 
 ![Limiter current against VOUT](plots/limiter_iv.png)
 

@@ -563,6 +563,92 @@ about 80 nA to work with. On the 30 us rise at ss_0c, VOUT passes the 1 uA knee 
 7 us, n1 is still only 0.52 V under VOUT at 1.84 V, and sg reaches 0.5 V at 13 us with VOUT at
 2.0 V. The kick fires only on rises faster than about 1.5 V/us.
 
+### v28: a pre-biased mirror node and an idling kick
+
+v28 changes three things in v27 and keeps the stack, the reference, the gain pair, the Miller
+capacitor and the shunt mirror, so the DC knee moves by 30 mV at most.
+
+- **n1 pre-bias.** XMO0 now feeds n1 through XPB, an lvt PMOS diode (0.42/4). Below the knee n1
+  rests one lvt diode drop (0.2 to 0.6 V) under VOUT instead of within 10 to 70 mV of it, so a rise
+  has less to pull down before XP4 conducts. At the knee XMO0 still has 0.13 V or more across it.
+- **Kick idle bias.** XRk now returns kb to vb instead of GND. vb is an lvt diode (XKR, four times
+  XK, same length and body tie) fed by XMO1, a 0.42/8 copy of the reference mirror, so kb idles
+  0.1 to 0.2 V under the point where XK pulls hard and XK idles at about 2.5% of the reference
+  current. The kick now fires after a few tens of mV of rise at any rate, not after 0.4 V of a rise
+  faster than 1.5 V/us. XKX, now lvt and 10 um wide, holds kb at GND once sg rises, which also
+  removes the idle bias while the shunt conducts, so the loop near the knee is the comparator's
+  own.
+- **Cold-start lift.** XCu (6 x 6 um MIM, about 80 fF) from VOUT to n1. Early in a cold start the
+  reference is still weak and n1 trails VOUT by about 0.75 V at 1.2 V (0.1 V/us ramp, ff_70c), which
+  leaves XP4 half on. With the kick's idle bias limiter_ramp had gone to 1.25 uA at ff_70c_high;
+  XCu drags n1 up on the slow ramp and brings it to 0.91 uA. A fast edge is left to the kick.
+
+The limiter alone with v28 (schematic, limiter bench, a scratch deck for the 3, 10 and 30 us rises
+and for the rises from 1.5 V, and the loop bench, all by ngspice or `signoff sim` at the nine
+corners). "1.3 V" and "1.5 V" are the DC start of the 8 kOhm source, followed by its rise time.
+
+| Corner | limiter_low (uA) | limiter_ramp (uA) | limiter_edge (V) | 1.3 V, 10 ns / 1 us (V) | 1.3 V, 3 / 10 / 30 us (V) | 1.5 V, 10 ns / 1 us (V) | V at 1 uA / 0.5 mA (V) | knee_loop / clamp_loop (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27c | 0.088 | 0.31 | 1.651 | 1.772 / 1.652 | 1.673 / 1.703 / 1.710 | 1.857 / 1.786 | 1.600 / 1.698 | 57.1 / 91.4 |
+| ss_0c | 0.062 | 0.13 | 1.735 | 1.843 / 1.735 | 1.739 / 1.743 / 1.773 | 1.896 / 1.776 | 1.691 / 1.766 | 58.0 / 92.3 |
+| ff_70c | 0.139 | 0.74 | 1.547 | 1.733 / 1.661 | 1.661 / 1.661 / 1.600 | 1.744 / 1.629 | 1.460 / 1.612 | 60.2 / 91.5 |
+| ss_70c | 0.076 | 0.44 | 1.619 | 1.787 / 1.672 | 1.654 / 1.686 / 1.687 | 1.898 / 1.809 | 1.571 / 1.661 | 60.6 / 92.5 |
+| ff_0c | 0.106 | 0.29 | 1.668 | 1.749 / 1.668 | 1.683 / 1.733 / 1.720 | 1.837 / 1.774 | 1.593 / 1.722 | 54.3 / 90.8 |
+| sf_27c | 0.149 | 0.33 | 1.606 | 1.739 / 1.605 | 1.592 / 1.606 / 1.569 | 1.726 / 1.631 | 1.452 / 1.641 | 60.0 / 91.3 |
+| fs_27c | 0.057 | 0.33 | 1.762 | 1.784 / 1.762 | 1.770 / 1.796 / 1.836 | 1.897 / 1.823 | 1.711 / 1.785 | 57.5 / 91.9 |
+| ss_0c_low | 0.062 | 0.12 | 1.750 | 1.823 / 1.750 | 1.761 / 1.771 / 1.793 | 1.878 / 1.788 | 1.675 / 1.781 | 57.1 / 88.6 |
+| ff_70c_high | 0.139 | 0.91 | 1.533 | 1.740 / 1.644 | 1.620 / 1.645 / 1.604 | 1.721 / 1.626 | 1.452 / 1.599 | 60.4 / 94.1 |
+
+The costs: the limiter draws 49.5 nA at 1.2 V at tt_27c (39.5 nA with v27), limiter_low at sf_27c
+rose from 0.115 to 0.149 uA, and the 1 uA knee at ss_0c and fs_27c is 20 to 30 mV lower. The
+tightest edge is the 10 ns rise from 1.5 V, 1.896 to 1.898 V at ss_0c, fs_27c and ss_70c.
+
+**What was tried**, on scratch copies of the cell with the columns above at the nine corners.
+Three ways were followed at once: a kick that fires on any rise, a rest state nearer the active
+one, and more comparator current where it matters.
+
+| Attempt | Result |
+|---|---|
+| a long high-pass on kb (0.8 pF, 7.5 MOhm) and an n1 floor of a 0.42/1 NMOS diode | slow rises much better (3 us from 1.3 V, ss_0c: 1.84 V), fast ones worse (10 ns from 1.5 V: 2.20 V), limiter_ramp 1.66 uA |
+| the same with the lvt floor, without and with a pre-bias of n1 | 10 ns from 1.5 V 2.05 V, the rest 1.98 V or less, but limiter_ramp 113 to 164 uA at ff_70c |
+| NMOS floors of 0.42 to 2 um, XKX lvt or wider | limiter_ramp 1.6 to 7.1 uA at ff_70c_high |
+| a pfet_01v8 diode in series with XMO0 | XMO0 stays in triode and the comparator no longer trips |
+| an lvt PMOS diode in series with XMO0, 1/1 and 0.42/4 (kept) | 30 us rise at ss_0c 1.93 and 1.87 V, 10 ns from 1.5 V 2.09 V, knee 20 mV lower |
+| a kick fed as a current from a copy of the reference, no resistor | slow rises 1.81 V or less, but a dead zone returns: 10 ns from 1.5 V 2.06 to 2.22 V |
+| kb idling on a diode at 10% of the reference current | edges met almost everywhere, but the 1 uA knee 0.1 V lower, limiter_low up to 0.44 uA |
+| kb idling at 1 to 4% of the reference current | edges 1.95 V or less, limiter_ramp 2.5 to 6.3 uA: XMO1's gate loads rd and the kick fires early in a cold ramp |
+| the same with XKX lvt 10 um, XMO1 0.42/4 or 0.42/8, higher floors | the knees back on v27's, limiter_ramp still 1.1 to 2.3 uA |
+| XCu from VOUT to n1, 4 x 4 um, with a 2 um NMOS floor | every row met, worst edge 1.946 V (10 ns from 1.5 V, ss_0c), knee_loop 55.0 deg or more; macro at ss_0c: rf_gap 1.893 to 1.930 V |
+| the same with the lvt floor back | edges 1.891 V or less, limiter_ramp 1.25 uA |
+| a 6 um NMOS floor | edges 1.901 V or less, limiter_ramp 0.992 uA |
+| the lvt floor with XCu 6 x 6 um (v28) | as in the table above |
+| an NMOS in series with XMO0, gate at VOUT, so n1 rests one NMOS gate drop under VOUT, kick as in v27 | 10 to 330 mV lower on every edge, but 2.183 V (1 us from 1.5 V) and 2.110 V (3 us from 1.3 V) at ss_0c; limiter_low 0.146 uA at ff_70c |
+| the same with XCM 0.13 or 0.1 pF | 10 to 30 mV more off the edges; knee_loop 48.5 and 45.2 deg at ff_0c, rf_gap 1.946 V at ss_0c (915 MHz, 2 us) |
+| XRsg returned to a large NMOS diode so sg rests nearer the shunt's threshold | limiter_low 0.379 uA at ff_70c, or limiter_ramp 1.2 to 3.9 uA |
+| a second stack and reference copy on a small node n2, tripping 20 to 40 mV above the knee, whose PMOS lifts a second kick | 3, 10 and 30 us rises 1.923 V or less, but 10 ns and 1 us still 1.95 to 2.15 V at ss_0c and limiter_ramp 1.094 uA at ff_70c_high; with n2 tripping below the 1 uA knee knee_loop fell to -55.6 deg |
+
+In the macro (`signoff sim signoff/kanrex.toml` of the rise, clamp, coldstart, kneeramp and
+loop benches at tt_27c / ss_0c / ff_70c, extracted core and bias network, cell as committed):
+
+| Row | tt_27c | ss_0c | ff_70c | v27 at ss_0c |
+|---|---|---|---|---|
+| rf_rise, from 1.3 V (433 / 915 MHz) | 1.652 / 1.674 V | 1.740 / 1.750 V | 1.546 / 1.656 V | 2.007 / 1.979 V |
+| rf_rise, from 1.5 V (433 / 915 MHz) | 1.751 / 1.796 V | 1.805 / 1.816 V | 1.500 / 1.533 V | 2.194 / 2.199 V |
+| rf_ramp (433 / 915 MHz) | 1.609 / 1.631 V | 1.707 / 1.717 V | 1.466 / 1.640 V | 1.932 / 2.238 V |
+| clamp (worst band) | 1.632 V | 1.725 V | 1.505 V | 1.740 V |
+| stress (worst band) | 1.800 V | 1.820 V | 1.651 V | 1.820 V |
+| coldstart (worst band) | 1.467 V | 1.341 V | 1.334 V | 1.339 V |
+| knee_loop / clamp_loop | 57.1 / 91.4 deg | 58.0 / 92.3 deg | 60.2 / 91.5 deg | 57.0 / 80.0 deg |
+
+rf_gap (`signoff sim` of the gap bench, same cells) reads 1.733 / 1.728 V (433 MHz) and 1.810 /
+1.776 V (915 MHz) at tt_27c, 1.904 / 1.885 V and 1.925 / 1.900 V at ss_0c, and 1.306 / 1.340 V and
+1.649 / 1.570 V at ff_70c, after the 2 / 5 us gap. The worst, 1.925 V at ss_0c, 915 MHz, after
+2 us, is 16 mV above v27's.
+
+knee_ramp reads 6.71 mV at tt_27c (2.57 mV with v27). The ten-period means fall steadily from
+1.6203 to 1.6136 V over the judged 4 us with a ripple under 1 mV that dies away, so the loop is
+still settling from the ramp and does not swing.
+
 ## Bank and VG pump
 
 **The pump stalled at 0.33 V (ss_0c) and 0.03 V (tt_27c).** nfet_03v3_nvt at L = 0.5 um has its
@@ -1300,16 +1386,17 @@ With limiter v26 (CI run of f267a42) the step is judged nowhere: the comparator'
 from the start-up edge leaves VOUT 0.44 to 0.59 mV from settled at the 915 MHz step and 1.1 to
 1.5 mV from settled at the end of the 433 MHz runs, against the judge's 0.2 mV.
 
-**limiter_edge_dc (1.95 V or less on the 8 kOhm edge from 1.3 V, limiter alone).** The
-recorded attempts and v27 are in Limiter, v27. With v27 it holds at seven of the nine corners and
-reads 1.974 V at ss_0c and 1.982 V at ss_0c_low: the kick has no bias, so on this edge of about
-12 V/us it turns on only once VOUT is near 1.7 V, and kicks biased from the reference failed
-limiter_ramp. The macro's own case, the RF returning after a gap, rises at about 3 V/us and holds
-(rf_gap).
+**limiter_edge_dc, rf_rise and rf_ramp, now met.** With v27 the limiter alone read 1.974 V at
+ss_0c and 1.982 V at ss_0c_low on the 10 ns edge from 1.3 V, and up to 2.429 V on the 1 us rise,
+and the macro up to 2.238 V when 0 dBm arrived below the knee, because the kick had no bias and the
+comparator's rest state was far from its active one. v28 gives the kick an idle bias and rests n1
+one lvt diode under VOUT (Limiter, v28), and the three rows hold at every corner they are judged
+at, 1.898 V at worst on the limiter alone and 1.816 V in the macro.
 
 **limiter_ramp (1 uA or less on a 0.1 V/us ramp from 0 to 1.2 V, limiter alone), now met.**
-In limiter v27 a 0.1 V/us ramp lifts the kick's gate by only 30 mV, and 750 kOhm on the shunt gate
-drains what the ramp couples in, so it sinks 0.33 to 0.95 uA at the nine corners (Limiter, v27).
+In limiter v28 XKX holds the kick's gate down once sg stirs, XCu keeps n1 up with VOUT, and
+750 kOhm on the shunt gate drains what the ramp couples in, so it sinks 0.12 to 0.91 uA at the
+nine corners (Limiter, v28).
 What follows is how v25 missed it. The
 fast path's enable had to stay low on a slow ramp and rise within about 20 ns on a 10 V/us edge, at every
 corner, from currents of tens of nA. Every enable tried traded one against the other
