@@ -63,7 +63,7 @@ XRsg sg GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=102 $ 750 kOhm; 1 MOhm left 
 * on vb, about 0.2 V and only 0.1 to 0.2 V under the point where XK pulls hard, so the kick comes
 * after a few tens of mV of rise instead of 0.4 V. XK idles at about 2.5 % of the reference current.
 * XKX ends the kick and removes the idle bias once sg is up, so the loop at the knee is the
-* comparator's own and k1u and k500u do not move.
+* comparator's own and the idle bias does not move the knee.
 XCk VOUT kb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.39 pF, eight times XK's gate, so kb follows a fast rise
 XRk kb vb GND sky130_fd_pr__res_xhigh_po w=0.35 l=102 $ 750 kOhm, 0.3 us with XCk
 XMO1 vb rd VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ about a tenth of the reference current; l=20 loaded rd and slowed a cold start

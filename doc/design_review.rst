@@ -351,8 +351,8 @@ ramps and a source above 0 dBm available added R8-1, and the RF returning after 
      - When the RF returns after a 2 or 5 us gap VOUT peaks at 1.96 to 2.13 V at ss_0c: the
        comparator's Miller node slews too slowly.
      - Serious
-     - A high-pass of VOUT drives an NMOS that pulls n1 down on fast rises (v27). The limiter
-       alone from 1.3 V still reaches 1.974 V at ss_0c.
+     - A high-pass of VOUT drives an NMOS that pulls n1 down on a rise (v27), biased just
+       under its threshold in v28 (R9-1).
      - ``rf_gap``, ``limiter_edge_dc``
    * - R9-1
      - 0 dBm arriving with VOUT below the knee: VOUT peaks at 2.24 V at ss_0c.

@@ -63,46 +63,48 @@ the pending list.
 ### Transistors
 
 
-Every figure below comes from the CI run of `make test` on commit eb68d5e, on a clean clone with an
+Every figure below comes from the CI run of `make test` on commit 3a79c43, on a clean clone with an
 empty HOME (`signoff run signoff/kanrex.toml`, verdict SIGNOFF OPEN: every failing row is on the
 pending list). The rectifier core and the bias network are drawn and **extracted** (capacitance
 only), while the bank, the limiter and the detector are schematic with estimated wire loads, so
 signoff's "met on the schematic" covers rows whose core was extracted. Each cell is the worst value
 at that corner, over both bands where a row has them and over all 30 mismatch samples for
 yield433. The table was printed by `python3 doc/results_table.py` from that run's
-`spec/values.csv`. The model rows have no value at ss_0c and ff_70c, and model_span reads 7.06 dB
+`spec/values.csv`. The model rows have no value at ss_0c and ff_70c, and model_span reads 6.98 dB
 at tt_27c, from a model fitted before limiter v25 was built.
 
 | Row | Limit | tt_27c | ss_0c | ff_70c |
 |---|---|---|---|---|
-| main_tt | >= 1 V | 1.375 |  |  |
-| main | >= 1 V | 1.375 | 1.377 | 1.25 |
-| sens433 | <= -13 dBm | -15.17 | -14.91 | -14.84 |
+| main_tt | >= 1 V | 1.374 |  |  |
+| main | >= 1 V | 1.374 | 1.376 | 1.249 |
+| sens433 | <= -13 dBm | -15.17 | -14.9 | -14.84 |
 | sens915 | <= -11 dBm | -16.16 | -16.31 | -15.34 |
-| pce433 | >= 40 % | 37.71 | 38.43 | 32.15 |
-| yield433 | >= 1 V |  | 1.518 |  |
-| clamp | <= 1.95 V | 1.64 | 1.74 | 1.51 |
-| ilim | <= 0.2 uA | 0.0736 | 0.04546 | 0.124 |
-| iq | <= 0.5 uA | 0.222 |  |  |
-| clamp_loop | >= 45 deg | 82.45 | 80.03 | 84.11 |
-| coldstart | >= 1 V | 1.47 | 1.339 | 1.335 |
+| pce433 | >= 40 % | 37.68 | 38.32 | 32.14 |
+| yield433 | >= 1 V |  | 1.517 |  |
+| clamp | <= 1.95 V | 1.632 | 1.725 | 1.505 |
+| ilim | <= 0.2 uA | 0.08854 | 0.06228 | 0.1397 |
+| iq | <= 0.5 uA | 0.232 |  |  |
+| clamp_loop | >= 45 deg | 91.45 | 92.3 | 91.53 |
+| coldstart | >= 1 V | 1.467 | 1.341 | 1.334 |
 | pgood_start | >= 1 | 1 | 1 | 1 |
-| model_span | >= 8 dB | 7.06 |  |  |
+| model_span | >= 8 dB | 6.982 |  |  |
 | model_agree | <= 1 dB |  |  |  |
 | s11 | <= -10 dB (stretch) |  |  |  |
-| pce60 | >= 60 % (stretch) | 37.71 |  |  |
-| stress | <= 1.95 V | 1.798 | 1.82 | 1.651 |
-| rf_gap | <= 1.95 V | 1.783 | 1.909 | 1.609 |
+| pce60 | >= 60 % (stretch) | 37.68 |  |  |
+| stress | <= 1.95 V | 1.8 | 1.82 | 1.651 |
+| rf_gap | <= 1.95 V | 1.81 | 1.925 | 1.649 |
+| rf_rise | <= 1.95 V | 1.796 | 1.816 | 1.656 |
+| rf_ramp | <= 1.95 V | 1.631 | 1.717 | 1.64 |
 | clamp_step | <= 0.236 |  |  |  |
-| knee_loop | >= 45 deg | 57.33 | 56.98 | 60.34 |
-| knee_ramp | <= 10 mV | 2.569 |  |  |
+| knee_loop | >= 45 deg | 57.14 | 57.98 | 60.15 |
+| knee_ramp | <= 10 mV | 6.711 |  |  |
 | bank_share433 | <= 25 % | 46.72 | 46.36 | 44.96 |
-| bank_share915 | <= 10 % | 33.15 | 27.83 | 40.91 |
-| pin_loss | <= 2.5 dB | 2.736 | 3.661 | 2.188 |
-| limiter_low | <= 0.2 uA | 0.0736 | 0.04546 | 0.124 |
-| limiter_ramp | <= 1 uA | 0.4573 | 0.3297 | 0.6795 |
-| limiter_edge | <= 1.95 V | 1.66 | 1.75 | 1.552 |
-| limiter_edge_dc | <= 1.95 V | 1.915 | 1.974 | 1.857 |
+| bank_share915 | <= 10 % | 33.14 | 27.83 | 40.9 |
+| pin_loss | <= 2.5 dB | 2.736 | 3.66 | 2.188 |
+| limiter_low | <= 0.2 uA | 0.08854 | 0.06228 | 0.1397 |
+| limiter_ramp | <= 1 uA | 0.3083 | 0.1334 | 0.7414 |
+| limiter_edge | <= 1.95 V | 1.652 | 1.735 | 1.547 |
+| limiter_edge_dc | <= 1.95 V | 1.771 | 1.841 | 1.733 |
 | pgood_rise | <= 0.95 V | 0.8559 | 0.9323 | 0.743 |
 | pgood_fall | >= 0.6 V | 0.7762 | 0.8516 | 0.674 |
 | pgood_hysteresis | >= 0.05 V | 0.07964 | 0.08072 | 0.06898 |
@@ -137,17 +139,18 @@ RF-side terminal (P2), over the 1.95 V limit, with VOUT at 1.61 V. At 915 MHz th
 `signoff sim` of the clamp bench at tt_27c with `pav_dbm = 3`, and the clamp deck run in ngspice
 at 0 and +3 dBm to read the delivered power, cells of commit c10b66d.
 
-That CI run took 3537 s on this 8-core machine, and the run of aa4d0bc, which added the gap bench
-to limiter v26, 3258 s; light limiter runs of the design work shared the machine during part of
-both. Both are over the 45-minute aim by 9 to 14 minutes (ci_time in `signoff/pending`). Before the
-gap bench `.ci/run` took 2568 to 2765 s (d1a3f02, 667e573, c10b66d, c35f070, f267a42). The gap
-runs took 3,600 and 4,100 core-seconds in those two runs (twelve runs of 160 to 530 s), and the
-915 MHz clamp runs grew from 11 to 13 us when their step moved from 7 to 9 us. Of the rest,
-yield433 takes about 5,000 core-seconds, the clamp runs 3,000, coldstart 2,500, pce433 2,100,
-s11 1,800, pinload 1,200, the model 1,000, kneeramp 530 and the loop bench 170.
+That CI run took 3337 s on this 8-core machine, 11 minutes over the 45-minute aim (ci_time in
+`signoff/pending`); the runs of eb68d5e and d8e61cd took 3537 and 3953 s, and before the gap bench
+`.ci/run` took 2568 to 2765 s (d1a3f02, 667e573, c10b66d, c35f070, f267a42). In the run of 3a79c43
+the rise runs took 1,947 core-seconds of transient analysis (eighteen runs) and the gap runs 3,537
+(twelve runs); the 915 MHz clamp runs grew from 11 to 13 us when their step moved from 7 to 9 us.
+Of the rest, yield433 takes about 5,000 core-seconds, the clamp runs 3,000, coldstart 2,500, pce433
+2,100, s11 1,800, pinload 1,200, the model 1,000, kneeramp 530 and the loop bench 170 (earlier
+runs).
 
-The knee_ramp figure at tt_27c is a steady fall of the ten-period means over the judged 4 us, the
-comparator's recovery once the ramp ends, with no swing.
+The knee_ramp figure at tt_27c is a steady fall of the ten-period means over the judged 4 us, from
+1.6203 to 1.6136 V, with a ripple under 1 mV that dies away: the comparator's recovery once the
+ramp ends, with no sustained swing.
 
 The pinload rows come from held runs at 1 V with the first-cut bank: the bank takes 45 to 47% of
 the delivered power at 433 MHz and 28 to 41% at 915 MHz, and each pin carries 263 to 267 fF of the
@@ -159,7 +162,7 @@ That is why main, coldstart and pce433 read higher than before with the same cir
 
 The rows still missed, and the parts not built yet, are in `signoff/pending`:
 
-- pce433: 37.7 / 38.4 / 32.2% against 40% (CI run above), with the first-cut bank. A floating-switch
+- pce433: 37.7 / 38.3 / 32.1% against 40% (CI run above), with the first-cut bank. A floating-switch
   bank gave 55.4% at tt_27c in the macro, but with the drawn bias network its match loses 4.2 to
   6.6 dB, so it is not in the macro yet (`doc/design_notes.md`).
 - bank_share433, bank_share915 and pin_loss: the first-cut bank takes 45 to 47% (433 MHz) and 28 to
@@ -176,8 +179,8 @@ The rows still missed, and the parts not built yet, are in `signoff/pending`:
   against the 1.95 V stress limit. That bank is to be replaced.
 - the model rows (above) and the model's fault. The model was fitted on limiter v13 and has not
   been refitted on v25 to v28.
-- ci_time: `.ci/run` took 3258 s (aa4d0bc) and 3537 s (eb68d5e) on this machine since the gap bench
-  was added, 9 to 14 minutes over the 45-minute aim (below).
+- ci_time: `.ci/run` took 3337 s (3a79c43) on this machine, 11 minutes over the 45-minute aim
+  (below).
 - the datasheet, which `make datasheet` writes from a CI run's signoff folder, not yet made from a
   CI run of this commit.
 

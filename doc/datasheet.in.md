@@ -100,8 +100,8 @@ The limiter is a shunt from VOUT to GND. Below the knee it draws only the curren
 stack, and above the knee it sinks what the rectifier can give. Below the knee its comparator rests
 close to turning on, and a rise of VOUT fires a biased kick, so the shunt comes on in time however
 long VOUT sat below the knee, for rises from 10 ns to 30 us. With 0 dBm arriving while VOUT sits at
-1.5 V, VOUT peaks at 1.816 V at ss_0c (rf_rise, extracted core and bias network, `signoff sim` of
-the rise bench with limiter v28).
+1.5 V, VOUT peaks at 1.816 V at ss_0c (rf_rise, extracted core and bias network, CI run of
+3a79c43).
 
 ![Limiter current against VOUT](plots/limiter_iv.png)
 

@@ -566,7 +566,8 @@ about 80 nA to work with. On the 30 us rise at ss_0c, VOUT passes the 1 uA knee 
 ### v28: a pre-biased mirror node and an idling kick
 
 v28 changes three things in v27 and keeps the stack, the reference, the gain pair, the Miller
-capacitor and the shunt mirror, so the DC knee moves by 30 mV at most.
+capacitor and the shunt mirror. The 1 uA point of the DC knee moves down by 46 mV at most
+(ss_0c_low) and the 0.5 mA point by 13 mV at most.
 
 - **n1 pre-bias.** XMO0 now feeds n1 through XPB, an lvt PMOS diode (0.42/4). Below the knee n1
   rests one lvt diode drop (0.2 to 0.6 V) under VOUT instead of within 10 to 70 mV of it, so a rise
@@ -600,7 +601,8 @@ corners). "1.3 V" and "1.5 V" are the DC start of the 8 kOhm source, followed by
 | ff_70c_high | 0.139 | 0.91 | 1.533 | 1.740 / 1.644 | 1.620 / 1.645 / 1.604 | 1.721 / 1.626 | 1.452 / 1.599 | 60.4 / 94.1 |
 
 The costs: the limiter draws 49.5 nA at 1.2 V at tt_27c (39.5 nA with v27), limiter_low at sf_27c
-rose from 0.115 to 0.149 uA, and the 1 uA knee at ss_0c and fs_27c is 20 to 30 mV lower. The
+rose from 0.115 to 0.149 uA, and the 1 uA knee at ss_0c, fs_27c and ss_0c_low is 20 to 46 mV
+lower. The
 tightest edge is the 10 ns rise from 1.5 V, 1.896 to 1.898 V at ss_0c, fs_27c and ss_70c.
 
 **What was tried**, on scratch copies of the cell with the columns above at the nine corners.
